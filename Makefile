@@ -1,0 +1,40 @@
+# Project builds
+
+SHELL := /bin/bash
+
+# Keep abc and Verilator temporaries on a short path
+export TMPDIR := /tmp
+
+NGSPICE ?= ngspice
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+LOGIC_SOURCES := logic/trim_controller.sv logic/trim_controller_cosim.sv
+LOGIC_DIR := build/logic
+COSIM_LIBRARY := $(LOGIC_DIR)/trim_controller_cosim.so
+
+.PHONY: all logic clean test
+
+all: logic
+
+logic: $(COSIM_LIBRARY)
+
+# Build the d_cosim library
+# vlnggen names its output after the first .v file among its arguments, so
+# the wrapper is linked in under that name. ngspice exits 0 even when the
+# script stops early, and the final test is what catches a failed build.
+$(COSIM_LIBRARY): $(LOGIC_SOURCES)
+	@echo "logic: building $@ with vlnggen"
+	rm -rf $(LOGIC_DIR)
+	mkdir -p $(LOGIC_DIR)
+	ln -s $(abspath logic/trim_controller_cosim.sv) $(LOGIC_DIR)/trim_controller_cosim.v
+	cd $(LOGIC_DIR) && $(NGSPICE) -n $(VLNGGEN) -- -Wall --top-module trim_controller_cosim \
+		trim_controller_cosim.v $(abspath logic/trim_controller.sv) </dev/null
+	test -s $@
+	@echo "logic: $@ ready"
+
+clean:
+	rm -rf $(LOGIC_DIR)
+
+# Run the project's own tests
+test: logic
+	python3 -m unittest discover -s tests -p 'test_*.py' -v

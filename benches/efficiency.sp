@@ -1,0 +1,31 @@
+Efficiency at 40 uA
+.include circuits/chargepump.spice
+.include sg13g2_stdcell.spice
+.include benches/include/harness.sp
+.include benches/include/controller.sp
+
+* pins: enabled at 20 ns, fuses all zero
+VEN ensource 0 PWL(0 0 20n 0 20.1n {vdd})
+VTEST testsource 0 0
+VRST rstsource 0 PWL(0 0 10n 0 10.1n {vdd})
+VTRIM0 trimsource0 0 0
+VTRIM1 trimsource1 0 0
+VTRIM2 trimsource2 0 0
+VTRIM3 trimsource3 0 0
+
+* start just below the regulated level
+.ic v(vout)=2.95
+
+* load
+ILOAD vdd loadref {iload}
+
+.control
+save v(vout) v(vdda) i(vdda) i(vsense)
+tran 0.1n 1.4u
+meas tran iavg AVG i(vdda) FROM=0.4u TO=1.4u > /dev/null
+meas tran pout AVG v(vout)*i(vsense) FROM=0.4u TO=1.4u > /dev/null
+meas tran supply AVG v(vdda) FROM=0.4u TO=1.4u > /dev/null
+let efficiency = -100 * pout / (iavg * supply)
+echo "efficiency_pct = $&efficiency"
+.endc
+.end

@@ -1,0 +1,37 @@
+* Bench harness of the whole macro
+
+* supplies ramped from zero, the macro on its own source for its current
+VDDA vdda 0 PWL(0 0 10n {vdd})
+VDDB vdd 0 PWL(0 0 10n {vdd})
+
+* clock through a kit buffer, 100 ps edges at the source
+VCLK clksource 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
+XCLKBUF clk clksource vdd 0 sg13g2_buf_4
+
+* reference from 0.600 V through 10 kOhm and 1 pF
+VREFSRC vrefsource 0 {vref}
+RREF vrefsource vref 10k
+CREF vref 0 1p
+
+* control pins through kit buffers
+XENBUF en ensource vdd 0 sg13g2_buf_1
+XTESTBUF test testsource vdd 0 sg13g2_buf_1
+XRSTBUF rst_n rstsource vdd 0 sg13g2_buf_1
+XTRIM0 trim0 trimsource0 vdd 0 sg13g2_buf_1
+XTRIM1 trim1 trimsource1 vdd 0 sg13g2_buf_1
+XTRIM2 trim2 trimsource2 vdd 0 sg13g2_buf_1
+XTRIM3 trim3 trimsource3 vdd 0 sg13g2_buf_1
+
+* macro
+XDUT vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump
+
+* load: 30 pF of cap_cmim, four 70.7 um squares (1.5 fF/um2 typical)
+XCLOAD1 vout 0 cap_cmim w=70.7u l=70.7u
+XCLOAD2 vout 0 cap_cmim w=70.7u l=70.7u
+XCLOAD3 vout 0 cap_cmim w=70.7u l=70.7u
+XCLOAD4 vout 0 cap_cmim w=70.7u l=70.7u
+
+* load sink: sg13_hv mirror of the current into loadref, collapses near 0 V
+XSINKREF loadref loadref 0 0 sg13_hv_nmos w=20u l=1u
+VSENSE vout sinkdrain 0
+XSINKOUT sinkdrain loadref 0 0 sg13_hv_nmos w=20u l=1u

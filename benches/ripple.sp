@@ -1,0 +1,30 @@
+Ripple at 1.32 V and 40 uA
+.include circuits/chargepump.spice
+.include sg13g2_stdcell.spice
+.include benches/include/harness.sp
+.include benches/include/controller.sp
+
+* pins: enabled at 20 ns, fuses all zero
+VEN ensource 0 PWL(0 0 20n 0 20.1n {vdd})
+VTEST testsource 0 0
+VRST rstsource 0 PWL(0 0 10n 0 10.1n {vdd})
+VTRIM0 trimsource0 0 0
+VTRIM1 trimsource1 0 0
+VTRIM2 trimsource2 0 0
+VTRIM3 trimsource3 0 0
+
+* start just below the regulated level
+.ic v(vout)=2.95
+
+* load
+ILOAD vdd loadref {iload}
+
+.control
+save v(vout)
+tran 0.1n 1.4u
+meas tran vmax MAX v(vout) FROM=0.4u TO=1.4u > /dev/null
+meas tran vmin MIN v(vout) FROM=0.4u TO=1.4u > /dev/null
+let ripple = 1e3 * (vmax - vmin)
+echo "ripple_pp_mv = $&ripple"
+.endc
+.end

@@ -1,0 +1,26 @@
+Settling from enable at 40 uA
+.include circuits/chargepump.spice
+.include sg13g2_stdcell.spice
+.include benches/include/harness.sp
+.include benches/include/controller.sp
+
+* pins: enabled at 20 ns, fuses all zero
+VEN ensource 0 PWL(0 0 200n 0 200.1n {vdd})
+VTEST testsource 0 0
+VRST rstsource 0 PWL(0 0 10n 0 10.1n {vdd})
+VTRIM0 trimsource0 0 0
+VTRIM1 trimsource1 0 0
+VTRIM2 trimsource2 0 0
+VTRIM3 trimsource3 0 0
+
+* load
+ILOAD vdd loadref {iload}
+
+.control
+save v(vout) v(xdut.ck1)
+tran 0.1n 4.0u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.data v(vout) v(xdut.ck1)
+.endc
+.end

@@ -1,0 +1,50 @@
+Trim bench deck, search and check from one template
+@HEADER@
+.include @NETLIST@
+.include @STDCELL@
+.include @ROOT@/circuits/chargepump.spice
+.include @ROOT@/benches/include/harness.sp
+@CONTROLLER@
+
+* run settings
+@PARAMS@
+
+* pins
+VEN ensource 0 {enlevel*vdd}
+VTEST testsource 0 {testlevel*vdd}
+VRST rstsource 0 PWL(0 0 300n 0 300.1n {vdd})
+VTRIM0 trimsource0 0 {trimbit0*vdd}
+VTRIM1 trimsource1 0 {trimbit1*vdd}
+VTRIM2 trimsource2 0 {trimbit2*vdd}
+VTRIM3 trimsource3 0 {trimbit3*vdd}
+
+* load, off in test mode, stepped to iload in the check
+ILOAD vdd loadref PWL(0 0 {loadstep} 0 {loadstep+1e-8} {iloadset})
+
+* tester: forced level through 100 Ohm with its pin capacitance
+VFORCE force 0 {vforce}
+RFORCE force vout {rforce}
+CPIN vout 0 {cpin}
+
+* start just above the no-load valley
+.ic v(vout)={vstart}
+
+.control
+save v(vout) v(xdut.ck1) v(code0) v(code1) v(code2) v(code3) v(done)
+tran 0.1n @TSTOP@
+let last = length(time) - 1
+let bit0 = v(code0)[last]
+let bit1 = v(code1)[last]
+let bit2 = v(code2)[last]
+let bit3 = v(code3)[last]
+let donelevel = v(done)[last]
+echo "code_bit0 = $&bit0"
+echo "code_bit1 = $&bit1"
+echo "code_bit2 = $&bit2"
+echo "code_bit3 = $&bit3"
+echo "done_level = $&donelevel"
+set wr_singlescale
+set wr_vecnames
+wrdata @WAVE@ v(vout) v(xdut.ck1)
+.endc
+.end

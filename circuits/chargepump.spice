@@ -1,0 +1,28 @@
+* Charge pump regulator top level
+
+.subckt chargepump VDD VSS CLK VREF EN TEST CTRLCLK DECIDE SEL0 SEL1 SEL2 SEL3 VOUT
+
+* power path
+XDRIVER VDD VSS CLK EN TEST OUTP OUTN CMPCLK DECIDE CK1 CK2 skip_driver
+XPUMP VDD VSS CK1 CK2 VOUT pump
+
+* matching core
+XDIVIDER VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 divider
+XSELECT VDD VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 TAP tap_selector
+XCOMPARE VDD VSS CMPCLK VREF TAP OUTP OUTN comparator
+
+* controller clock, stopped outside test mode
+XCLOCKGATE CTRLCLK CLK TEST VDD VSS sg13g2_lgcp_1
+
+* estimated wire loads between the blocks
+CWVOUT VOUT VSS 60f
+CWTAP TAP VSS 8f
+CWVREF VREF VSS 10f
+CWCK1 CK1 VSS 40f
+CWCK2 CK2 VSS 40f
+CWCMPCLK CMPCLK VSS 8f
+CWOUTP OUTP VSS 3f
+CWOUTN OUTN VSS 3f
+CWDECIDE DECIDE VSS 10f
+
+.ends chargepump

@@ -1,0 +1,59 @@
+* Double-tail latch comparator
+
+* IHP's MOS subcircuits compute as, ad, ps and pd from w and ng when they are zero.
+.subckt comparator VDD VSS CLK INP INN OUTP OUTN
+
+* clock phases
+* HOLD and EVAL both switch one stage after CLKB, and the PMOS switches are off
+* once HOLD has risen a few hundred millivolts, before the tail conducts. HOLD
+* falls only after the slow EB inverter has seen EVAL fall, so DP and DN are
+* nearly precharged again by the time the switches close.
+XCKP CLKB CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XCKN CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XEVP EVAL CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XEVN EVAL CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XEBP EB EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; long, so HOLD falls a few tenths of a ns after EVAL
+XEBN EB EVAL VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XHLP1 HOLD CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XHLP2 HOLD EB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XHLN1 HOLD CLKB HLS VSS sg13_lv_nmos w=0.5u l=0.13u
+XHLN2 HLS EB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XHBP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XHBN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* input sampling
+* The pair's gates are sampled while CLK is low and left floating while it
+* evaluates, so the gate charge that the pair draws at each edge stays on GP
+* and GN and is given back at reset. The pins only see the switches.
+XSAP GP HOLD INP VDD sg13_lv_pmos w=1u l=0.13u ; PMOS, the NMOS hardly conducts at 0.6 V when slow and cold
+XSAN GN HOLD INN VDD sg13_lv_pmos w=1u l=0.13u
+XDMP INP HOLDB INP VDD sg13_lv_pmos w=0.5u l=0.13u ; half-size dummy, takes back the switch charge on the pin
+XDMN INN HOLDB INN VDD sg13_lv_pmos w=0.5u l=0.13u
+XCGP VSS GP VSS VSS sg13_lv_nmos w=2u l=1.5u ; about 40 fF, limits the droop of the floating gate
+XCGN VSS GN VSS VSS sg13_lv_nmos w=2u l=1.5u
+
+* input stage, integrating on DP and DN while EVAL is high
+XTAIL FOOT EVAL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ; weak, so the pair stays near weak inversion until the latch fires
+XINP DP GP FOOT VSS sg13_lv_nmos w=8u l=0.3u ng=4 ; 2.4 um2 for about 4 mV offset sigma
+XINN DN GN FOOT VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XRSP DP EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; precharge, small to keep DP light
+XRSN DN EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* latch, held low by DP and DN until they fall
+XLTAIL TOP CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; narrow, it carries a crowbar current until DP and DN fall
+XLPP OUTP OUTN TOP VDD sg13_lv_pmos w=1u l=0.13u
+XLPN OUTN OUTP TOP VDD sg13_lv_pmos w=1u l=0.13u
+XLNP OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XLNN OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XHOLDP OUTP DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; the side whose DP falls first is released first
+XHOLDN OUTN DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+CWDP DP VSS 1f
+CWDN DN VSS 1f
+CWGP GP VSS 1f
+CWGN GN VSS 1f
+CWOP OUTP VSS 2f
+CWON OUTN VSS 2f
+CWCK CLK VSS 2f
+.ends comparator

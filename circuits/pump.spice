@@ -1,0 +1,75 @@
+* Three-stage PGI charge pump
+
+.subckt pump VDD VSS CK1 CK2 VOUT
+
+* IHP's MOS subcircuits compute as, ad, ps and pd themselves when they are
+* left at zero, and every device here relies on that.
+
+* flying capacitors, top plate (PLUS) on the pump node
+* 48 um square gives 3.46 pF at 1.5 fF/um2, a little above 3 pF to keep the
+* output resistance under 12 kOhm at slow_cold. The kit leaves the
+* bottom-plate parasitic to extraction, so 60 fF (about 2 % of the plate,
+* Metal5 over field plus the feed) is added on each bottom plate, with
+* 20 fF of wiring on each top plate.
+XC1 N1 CK1 cap_cmim w=48u l=48u
+XC2 N2 CK2 cap_cmim w=48u l=48u
+XC3 N3 CK1 cap_cmim w=48u l=48u
+CB1 CK1 VSS 60f
+CB2 CK2 VSS 60f
+CB3 CK1 VSS 60f
+CT1 N1 VSS 20f
+CT2 N2 VSS 20f
+CT3 N3 VSS 20f
+
+* charge-transfer devices, bulk on the downstream node
+* CTM1 has only VDD of gate drive, so it is the wide one. The others get
+* about 2 x VDD, and their gate charge is pumped away every cycle, so they
+* are kept narrow.
+XM1 N1 G1 VDD N1 sg13_hv_pmos w=48u l=0.45u ng=8
+XM2 N2 G2 N1 N2 sg13_hv_pmos w=10u l=0.45u ng=2
+XM3 N3 G3 N2 N3 sg13_hv_pmos w=10u l=0.45u ng=2
+XMO VOUT GO N3 VOUT sg13_hv_pmos w=10u l=0.45u ng=2
+
+* gate inverters, powered from the neighbouring pump nodes
+* The pull-up turns a CTM off and has to win against the pull-down while
+* both conduct during a clock edge, so it is four times wider.
+XP1 G1 CK2 N1 N1 sg13_hv_pmos w=6u l=0.45u
+XN1 G1 CK2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XP2 G2 N1 N2 N2 sg13_hv_pmos w=6u l=0.45u
+XP3 G3 N2 N3 N3 sg13_hv_pmos w=6u l=0.45u
+XN3 G3 N2 N1 N1 sg13_hv_nmos w=1.5u l=0.45u
+XPO GO N3 VB VB sg13_hv_pmos w=6u l=0.45u
+XNO GO N3 N2 N2 sg13_hv_nmos w=1.5u l=0.45u
+
+* CTM2 pull-down returns to CK2
+* With its source on VDD, CTM2 got only VDD of gate drive and starved the
+* second stage at slow_cold. CK2 is low exactly while CTM2 conducts and
+* high while the gate sits at N2, so the swing stays within 2 x VDD.
+XN2 G2 N1 CK2 CK2 sg13_hv_nmos w=1.5u l=0.45u
+
+* bootstrapped rail of the output inverter
+* Held at VOUT, the pull-up saw only VOUT - N3 (about 0.5 V at slow_cold)
+* and left the output CTM conducting backwards through the refill. VB is
+* refreshed from N3 while CK1 is high and lifted by CK2, so it sits about
+* VDD above N3 when the output CTM must be off.
+XCB VB CK2 cap_cmim w=26u l=26u
+CBB CK2 VSS 20f
+XPB VB GO N3 VB sg13_hv_pmos w=2u l=0.45u
+
+* isolated p-wells for the lifted pull-downs
+* On the grounded substrate these would see up to 4 x VDD from drain to
+* bulk at open circuit, so each sits in an isolation box with its p-well on
+* its own source and the n-well on a node above it. The kit's isolbox model
+* stopped the start-up transients at slow_cold and fast_hot with "timestep
+* too small" where its junction went forward, so the box is stood in for by
+* its junction capacitance (25 fF p-well to n-well, 30 fF n-well to
+* substrate for a 6 um square box). Its forward conduction during start-up
+* is not simulated.
+CI2 CK2 N2 25f
+CI3 N1 N3 25f
+CIO N2 VOUT 25f
+CS2 N2 VSS 30f
+CS3 N3 VSS 30f
+CSO VOUT VSS 30f
+
+.ends pump

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. A second reading of the plan added the cases 13 to 15. Where a covering bench is not built yet, the case stands on the pending list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast_hot with 40 uA on 27 pF the output falls 1.64 mV/ns. A pump cycle that started a whole clock period after the decision gave 24 to 29 ns of latency, a post-trim worst case near -58 mV and a load step of up to 43 mV.
+     - blocker
+     - The skip_driver starts the pump cycle at the CLK falling edge after the decision, with the output transfer (CK1) first, and the tap path stays under 1 ns.
+     - skip_driver bench (delay_ns from CLK falling to CK1), rows load_step and post_trim_valley_error at every corner
+   * - 2
+     - In a three-stage PGI pump two charge-transfer devices conduct in each phase, so an idle state with every device off does not exist, and idling in the wrong phase delays the output transfer by half a period.
+     - major
+     - The idle state is CK1 low and CK2 high, where the output device is off and the conducting devices only finish the refill.
+     - pump bench (idle_charge_pc), rows ripple and load_step
+   * - 3
+     - At slow_cold the output device's gate driver sees only 0.64 to 0.94 V of drive when CK1 falls, so the output device conducts backwards while it turns off.
+     - major
+     - A dead time between the phases turns the output device off before the top node falls.
+     - pump bench at slow_cold (reverse_pct), rows settle and regulation
+   * - 4
+     - With the comparator clock tied to EN, a trim with EN low saw a frozen decision and returned 0000 or 1111.
+     - major
+     - CMPCLK runs when EN or TEST is high, and the pump is idle whenever TEST is high.
+     - cosim bench with EN low (row trim_cosim)
+   * - 5
+     - With SEL equal to TRIM, all-zero fuses selected code 0, whose valley lies near 2.88 V, below the regulation limit.
+     - major
+     - SEL is TRIM XOR 1000 and CODE is the result XOR 1000, so blank fuses select the centre tap 8.
+     - rows regulation_typical and regulation with TRIM 0000
+   * - 6
+     - A plain successive approximation returns the largest code below 3.000 V, so the threshold lies up to 15 mV low and the post-trim error reaches -62 mV.
+     - major
+     - The controller tests the trial code minus one and returns the smallest code whose threshold is at or above 3.000 V, saturating at 15.
+     - row trim_cosim, controller smoke bench
+   * - 7
+     - Code rounding, driver delay and the speed-up capacitor ratio together used up the post-trim margin (about -51 mV).
+     - major
+     - The lower latency of case 1 and the rounding of case 6 restore the budget. A half-step test tap was not taken because the divider has 16 taps.
+     - row post_trim_valley_error at both loads and every corner
+   * - 8
+     - The trim bench kept the 40 uA sink on in test mode, so the tester's source impedance moved the forced level by 44 mV at 1 kOhm.
+     - major
+     - The load is off in test mode, and the tester forces 3.000 V through 100 Ohm with 100 pF at the pin.
+     - trim and cosim benches
+   * - 9
+     - A no-load skip cycle at fast_hot lasts up to 2 us, so a no-load window did not fit in the run, and the CI time was under-counted.
+     - major
+     - The closed-loop check starts just above the no-load valley, the divider runs at 4 uA, and the CPU time of the whole macro is measured.
+     - trim bench windows, CPU time and CI wall time in the README
+   * - 10
+     - An ideal load current source pulled the output below ground before enable.
+     - minor
+     - The load is a kit sg13_hv NMOS mirror, which collapses near 0 V.
+     - settle bench
+   * - 11
+     - The pump current bound at fast_hot (240 uA) gave an 89 mV step on 27 pF, against 80 mV.
+     - minor
+     - The bound is 216 uA.
+     - pump bench at fast_hot (iout3_ua, step_mv), row ripple
+   * - 12
+     - The efficiency sum was wrong (43%, not 46%), and the driver term grows with pump activity.
+     - minor
+     - The controller clock stops outside test mode, and the driver and comparator currents are held to their terms.
+     - stretch row efficiency, printed as measured
+   * - 13
+     - Nothing defined when a search starts. A search started by TEST ends in 640 ns, before a tester supply settles, and a second TEST pulse is never seen by the stopped clock, so DONE stays high with a stale code.
+     - major
+     - RST_N low clears DONE and the search state, and a search starts on the first controller clock after RST_N rises with TEST high. The tester pulses RST_N after the forced level settles, before every search.
+     - cosim and trim benches (reset released after settling), controller smoke bench with a second search. The self-checking logic bench is not built yet (pending).
+   * - 14
+     - No bench reported device stress. At fast_hot the top pump node can overshoot to about 3.9 V at the next CK1 rise, above the 3.3 V limit of sg13_hv, across gate-driver devices whose bulk is the substrate.
+     - major
+     - The pump bench prints the largest voltage between any two terminals of every pump device, bulk included, at start-up, no load and 40 uA.
+     - pump bench at fast_hot (stress_v), row pump_stress
+   * - 15
+     - The post-trim row judged the mean of the valleys of a window, so a mean error of -45 mV passed while single valleys lay 54 mV low.
+     - major
+     - The trim bench prints, for each window, the error of the single valley furthest from 3.000 V.
+     - row post_trim_valley_error, valley finder tests

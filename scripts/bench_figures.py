@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Figures of the closed-loop benches from the output waveform."""
+
+import argparse
+import os
+import sys
+
+import valley
+
+
+def wave_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise valley.WaveformError("SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def regulation(args, time, vout, ends):
+    minima = valley.skip_cycle_minima(time, vout, ends, *args.window)
+    result = valley.summarise(minima, args.target)
+    print(f"valley_v = {result['mean']:.6f}")
+    print(f"lowest_valley_v = {result['lowest']:.6f}")
+    print(f"skip_cycles = {result['cycles']}")
+
+
+def load_step(args, time, vout, ends):
+    before = valley.skip_cycle_minima(time, vout, ends, *args.window)
+    after = valley.skip_cycle_minima(time, vout, ends, *args.loaded)
+    valley.summarise(before, args.target)
+    valley.summarise(after, args.target)
+    change = valley.worst_change(before, after)
+    mean_change = sum(after) / len(after) - sum(before) / len(before)
+    print(f"valley_change_mv = {1e3 * change:.3f}")
+    print(f"mean_change_mv = {1e3 * mean_change:.3f}")
+
+
+def settle(args, time, vout, ends):
+    final = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *args.window), args.target)
+    valleys = valley.skip_cycle_valleys(time, vout, ends, args.enable, args.window[1])
+    settled = valley.settle_time(valleys, final["mean"], args.band)
+    print(f"settle_us = {1e6 * (settled - args.enable):.4f}")
+    print(f"final_valley_v = {final['mean']:.6f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figure", choices=["regulation", "load_step", "settle"])
+    parser.add_argument("--wave", default="wave.data")
+    parser.add_argument("--marker", default="v(xdut.ck1)")
+    parser.add_argument("--window", nargs=2, type=float, required=True)
+    parser.add_argument("--loaded", nargs=2, type=float)
+    parser.add_argument("--enable", type=float, default=0.0)
+    parser.add_argument("--band", type=float, default=0.05)
+    parser.add_argument("--target", type=float, default=3.0)
+    args = parser.parse_args(argv)
+    try:
+        time, vout, ends = valley.load(wave_path(args.wave), marker=args.marker)
+        {"regulation": regulation, "load_step": load_step, "settle": settle}[args.figure](
+            args, time, vout, ends)
+    except valley.WaveformError as error:
+        print(f"bench_figures: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Trim bench: code search at typical, closed-loop check at the corner."""
+
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import valley  # noqa: E402
+
+TEMPLATE = os.path.join(ROOT, "benches", "trim_template.sp")
+STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+# typical header: each line of the corner's header that names the corner
+TYPICAL = [
+    (r"(cornerMOSlv\.lib mos_)(tt|ss|ff|sf|fs)", r"\g<1>tt"),
+    (r"(cornerMOShv\.lib mos_)(tt|ss|ff|sf|fs)", r"\g<1>tt"),
+    (r"(cornerRES\.lib res_)(typ|wcs|bcs)", r"\g<1>typ"),
+    (r"(cornerCAP\.lib cap_)(typ|wcs|bcs)", r"\g<1>typ"),
+    (r"(cornerHBT\.lib hbt_)(typ|wcs|bcs)", r"\g<1>typ"),
+    (r"(cornerDIO\.lib dio_)(tt|ss|ff|sf|fs)", r"\g<1>tt"),
+    (r"(?m)^\.temp\s+\S+\s*$", ".temp 27"),
+    (r"(?m)^\.param vdd=\S+\s*$", ".param vdd=1.2"),
+]
+
+SEARCH = {"testlevel": 1, "enlevel": 0, "rforce": 100, "cpin": "100p", "vstart": "{vforce}",
+          "iloadset": 0, "loadstep": "1.4u"}
+LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
+CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
+         "iloadset": LOAD, "loadstep": "1.4u"}
+UNTRIMMED = dict(CHECK, vstart=3.0, loadstep="10n")
+STOP = {"search": "1.1u", "check": "2.2u", "untrimmed": "1.0u"}
+NO_LOAD = (0.05e-6, 1.4e-6)
+LOADED = (1.6e-6, 2.2e-6)
+UNTRIMMED_LOADED = (0.3e-6, 1.0e-6)
+
+
+class TrimError(Exception):
+    pass
+
+
+def typical_header(text):
+    for pattern, replacement in TYPICAL:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise TrimError(f"cannot make the typical header: '{pattern}' matched {count} times")
+    return text
+
+
+def write_deck(folder, name, header, values, code):
+    with open(TEMPLATE) as handle:
+        deck = handle.read()
+    settings = dict(values)
+    for bit in range(4):
+        settings[f"trimbit{bit}"] = (code >> bit) & 1
+    with open(os.path.join(ROOT, "benches", "include", "controller.sp")) as handle:
+        controller = handle.read().replace("$ROOT", ROOT)
+    params = "\n".join(f".param {key}={value}" for key, value in settings.items())
+    deck = (deck.replace("@HEADER@", header)
+                .replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
+                .replace("@STDCELL@", STDCELL)
+                .replace("@CONTROLLER@", controller)
+                .replace("@ROOT@", ROOT)
+                .replace("@PARAMS@", params)
+                .replace("@TSTOP@", STOP[name])
+                .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    return path
+
+
+def startup_file(folder):
+    """ngspice start-up file with the kit's compiled models and one thread."""
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    compiled = sorted(name for name in os.listdir(models) if name.endswith(".osdi"))
+    if not compiled:
+        raise TrimError(f"no compiled models in {models}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(models, name)}" for name in compiled]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, deck):
+    print(f"trim: running {name}", file=sys.stderr)
+    log = os.path.join(folder, f"{name}.log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            env=environment)
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small",
+                                           result.stdout + result.stderr):
+        raise TrimError(f"{name}: ngspice failed, see {log}")
+    return result.stdout
+
+
+def read_code(output):
+    found = dict(re.findall(r"(?m)^(code_bit\d|done_level)\s*=\s*(\S+)", output))
+    needed = [f"code_bit{bit}" for bit in range(4)] + ["done_level"]
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise TrimError(f"search printed no {', '.join(missing)}")
+    vdd = 1.2
+    if float(found["done_level"]) < vdd / 2:
+        raise TrimError("DONE never rose in the search")
+    return sum(int(float(found[f"code_bit{bit}"]) > vdd / 2) << bit for bit in range(4))
+
+
+def window(wave, target, span):
+    time, vout, ends = valley.load(wave, marker="v(xdut.ck1)")
+    return valley.summarise(valley.skip_cycle_minima(time, vout, ends, *span), target)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    target = float(os.environ.get("SIGNOFF_VFORCE", "3.0"))
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    typical = typical_header(header)
+    startup_file(folder)
+
+    # search the code in test mode at typical
+    deck = write_deck(folder, "search", typical, SEARCH, 0)
+    code = read_code(simulate(folder, "search", deck))
+    print(f"trim: code {code} found", file=sys.stderr)
+
+    # check the fused code at the corner
+    deck = write_deck(folder, "check", header, CHECK, code)
+    simulate(folder, "check", deck)
+    wave = os.path.join(folder, "check.data")
+    for result in (window(wave, target, NO_LOAD), window(wave, target, LOADED)):
+        print(f"post_error_mv = {1e3 * (result['furthest'] - target):.3f}")
+    print(f"trim_code = {code}")
+
+    # untrimmed part at typical
+    if corner == "typical":
+        deck = write_deck(folder, "untrimmed", header, UNTRIMMED, 0)
+        simulate(folder, "untrimmed", deck)
+        loaded = window(os.path.join(folder, "untrimmed.data"), target, UNTRIMMED_LOADED)
+        print(f"pre_valley_mv = {1e3 * loaded['mean']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TrimError, valley.WaveformError, KeyError, OSError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        sys.exit(1)

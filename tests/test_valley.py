@@ -1,0 +1,169 @@
+"""Valley finder tests"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import valley  # noqa: E402
+
+PERIOD = 10e-9
+STEP = 0.1e-9
+
+
+def sawtooth(valleys, idle_periods=8, droop=1e-3 / 1e-9, vdd=1.2):
+    """Output that droops between bursts of two pump cycles and jumps in each.
+
+    Valley k is reached exactly where burst k starts (CK1 rises), and the
+    output recovers during the burst, so the minima are the given valleys.
+    """
+    time, vout, ck1 = [], [], []
+    now = 0.0
+    for valley_level in valleys:
+        idle = idle_periods * PERIOD
+        top = valley_level + droop * idle
+        samples = int(round(idle / STEP))
+        for index in range(samples):
+            time.append(now + index * STEP)
+            vout.append(top - droop * index * STEP)
+            ck1.append(0.0)
+        now += idle
+        burst = 2 * PERIOD
+        samples = int(round(burst / STEP))
+        for index in range(samples):
+            phase = (index * STEP) % PERIOD
+            time.append(now + index * STEP)
+            vout.append(valley_level + (top - valley_level) * index / samples)
+            ck1.append(vdd if phase < PERIOD / 2 else 0.0)
+        now += burst
+    return time, vout, ck1
+
+
+def write_wave(directory, time, vout, ck1):
+    path = os.path.join(directory, "wave.data")
+    with open(path, "w") as handle:
+        handle.write("time v(vout) v(ck1)\n")
+        for row in zip(time, vout, ck1):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+class KnownAnswer(unittest.TestCase):
+    def test_sawtooth_minima(self):
+        print("sawtooth with alternating valleys")
+        valleys = [2.990, 2.970, 2.990, 2.970, 2.990, 2.970]
+        with tempfile.TemporaryDirectory() as directory:
+            path = write_wave(directory, *sawtooth(valleys))
+            result = valley.window_valley(path, 0.0, 1.0)
+        # The first valley lies before the first burst end, so five cycles count.
+        self.assertEqual(result["cycles"], 5)
+        self.assertAlmostEqual(result["mean"], (2 * 2.990 + 3 * 2.970) / 5, delta=0.5e-3)
+        self.assertAlmostEqual(result["lowest"], 2.970, delta=0.5e-3)
+
+    def test_window_selects_cycles(self):
+        print("window bounds drop the cycles outside")
+        valleys = [2.990, 2.980, 2.960, 2.950, 2.940]
+        with tempfile.TemporaryDirectory() as directory:
+            time, vout, ck1 = sawtooth(valleys)
+            path = write_wave(directory, time, vout, ck1)
+            cycle = 10 * PERIOD
+            result = valley.window_valley(path, 2 * cycle, 5 * cycle)
+        self.assertEqual(result["cycles"], 2)
+        self.assertAlmostEqual(result["mean"], (2.950 + 2.940) / 2, delta=0.5e-3)
+
+    def test_burst_is_one_cycle(self):
+        print("pulses closer than the gap form one burst")
+        time, vout, ck1 = sawtooth([3.0, 3.0, 3.0])
+        ends = valley.burst_ends(time, ck1, 0.6, 15e-9)
+        self.assertEqual(len(ends), 3)
+
+
+class Worst(unittest.TestCase):
+    def test_lowest_both_orders(self):
+        print("lowest valley in both orders")
+        for minima in ([2.960, 3.010], [3.010, 2.960]):
+            self.assertAlmostEqual(valley.summarise(minima, 3.0)["lowest"], 2.960)
+
+    def test_furthest_both_orders(self):
+        print("furthest valley from the target in both orders")
+        for minima in ([2.970, 3.040], [3.040, 2.970]):
+            self.assertAlmostEqual(valley.summarise(minima, 3.0)["furthest"], 3.040)
+        for minima in ([2.940, 3.030], [3.030, 2.940]):
+            self.assertAlmostEqual(valley.summarise(minima, 3.0)["furthest"], 2.940)
+
+
+class Change(unittest.TestCase):
+    def test_worst_change_both_orders(self):
+        print("worst valley change in both orders")
+        before, after = [3.000, 3.004], [2.970, 2.990]
+        self.assertAlmostEqual(valley.worst_change(before, after), -0.034)
+        self.assertAlmostEqual(valley.worst_change(after, before), 0.034)
+
+    def test_worst_change_rise(self):
+        print("a rise larger than the fall is kept")
+        self.assertAlmostEqual(valley.worst_change([2.990, 2.995], [3.040, 2.985]), 0.050)
+
+    def test_worst_change_empty(self):
+        print("empty window fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.worst_change([], [3.0])
+
+
+class Settle(unittest.TestCase):
+    def test_settle_known(self):
+        print("settle time of a known valley sequence")
+        valleys = [(1e-6, 2.90), (1.2e-6, 2.96), (1.4e-6, 3.06), (1.6e-6, 3.01), (1.8e-6, 3.00)]
+        self.assertAlmostEqual(valley.settle_time(valleys, 3.0, 0.05), 1.6e-6)
+
+    def test_settle_first(self):
+        print("settled from the first valley")
+        valleys = [(0.5e-6, 3.02), (0.7e-6, 2.99)]
+        self.assertAlmostEqual(valley.settle_time(valleys, 3.0, 0.05), 0.5e-6)
+
+    def test_settle_never(self):
+        print("unsettled last valley fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.settle_time([(1e-6, 3.0), (2e-6, 3.2)], 3.0, 0.05)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_file(self):
+        print("missing file fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.window_valley(os.path.join(HERE, "cases", "no_such_wave.data"), 0, 1)
+
+    def test_garbled_number(self):
+        print("garbled number fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.window_valley(os.path.join(HERE, "cases", "garbled_wave.data"), 0, 1)
+
+    def test_short_row(self):
+        print("short row fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.window_valley(os.path.join(HERE, "cases", "short_row_wave.data"), 0, 1)
+
+    def test_missing_column(self):
+        print("missing column fails")
+        with tempfile.TemporaryDirectory() as directory:
+            path = write_wave(directory, *sawtooth([2.99, 2.98, 2.97]))
+            with self.assertRaises(valley.WaveformError):
+                valley.window_valley(path, 0, 1, marker="v(ck2)")
+
+    def test_too_few_cycles(self):
+        print("window with one skip cycle fails")
+        with tempfile.TemporaryDirectory() as directory:
+            path = write_wave(directory, *sawtooth([2.99, 2.98]))
+            with self.assertRaises(valley.WaveformError):
+                valley.window_valley(path, 0, 1)
+
+    def test_command_line_error(self):
+        print("command line returns non-zero on bad input")
+        status = valley.main([os.path.join(HERE, "cases", "garbled_wave.data"), "--window", "0", "1"])
+        self.assertNotEqual(status, 0)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
