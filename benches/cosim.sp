@@ -13,6 +13,9 @@ VTRIM1 trimsource1 0 0
 VTRIM2 trimsource2 0 0
 VTRIM3 trimsource3 0 0
 
+* start at the forced level
+.param vstart={vforce}
+
 * load idle in test mode
 ILOAD vdd loadref 0
 

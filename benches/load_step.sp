@@ -15,7 +15,7 @@ VTRIM3 trimsource3 0 0
 
 * load
 * start just above the no-load valley
-.ic v(vout)=3.02
+.param vstart=3.02
 
 ILOAD vdd loadref PWL(0 0 1.4u 0 1.41u {iload})
 

@@ -13,6 +13,9 @@ VTRIM1 trimsource1 0 0
 VTRIM2 trimsource2 0 0
 VTRIM3 trimsource3 0 0
 
+* start discharged
+.param vstart=0
+
 * load
 ILOAD vdd loadref {iload}
 

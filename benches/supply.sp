@@ -14,7 +14,7 @@ VTRIM2 trimsource2 0 0
 VTRIM3 trimsource3 0 0
 
 * start just below the regulated level
-.ic v(vout)=2.95
+.param vstart=2.95
 
 * load
 ILOAD vdd loadref {iload}

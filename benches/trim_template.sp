@@ -26,8 +26,6 @@ VFORCE force 0 {vforce}
 RFORCE force vout {rforce}
 CPIN vout 0 {cpin}
 
-* start just above the no-load valley
-.ic v(vout)={vstart}
 
 .control
 save v(vout) v(xdut.ck1) v(code0) v(code1) v(code2) v(code3) v(done)

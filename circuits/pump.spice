@@ -59,7 +59,9 @@ XPB VB GO N3 VB sg13_hv_pmos w=2u l=0.45u
 * isolated p-wells for the lifted pull-downs
 * On the grounded substrate these would see up to 4 x VDD from drain to
 * bulk at open circuit, so each sits in an isolation box with its p-well on
-* its own source and the n-well on a node above it. The kit's isolbox model
+* its own source and the n-well on a node above it. The output pull-down's
+* box has its n-well on VB rather than VOUT, which keeps the well junction's
+* displacement current off the output. The kit's isolbox model
 * stopped the start-up transients at slow_cold and fast_hot with "timestep
 * too small" where its junction went forward, so the box is stood in for by
 * its junction capacitance (25 fF p-well to n-well, 30 fF n-well to
@@ -67,9 +69,9 @@ XPB VB GO N3 VB sg13_hv_pmos w=2u l=0.45u
 * is not simulated.
 CI2 CK2 N2 25f
 CI3 N1 N3 25f
-CIO N2 VOUT 25f
+CIO N2 VB 25f
 CS2 N2 VSS 30f
 CS3 N3 VSS 30f
-CSO VOUT VSS 30f
+CSO VB VSS 30f
 
 .ends pump

@@ -32,22 +32,23 @@ XPULSE PULSE CLK CAPTUREDB VDD VSS sg13g2_nor2_2
 * edge lifts the output inverter's bootstrapped rail, which turns the output
 * CTM off before the top node falls.
 XA2 A2 PULSE VDD VSS sg13g2_inv_4
-XPB2 B2 A2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
-XNB2 B2 A2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
-XPC2 CK2 B2 VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16
-XNC2 CK2 B2 VSS VSS sg13_lv_nmos w=28u l=0.13u ng=8
+XPB2 B2 A2 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XNB2 B2 A2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+XPC2 CK2 B2 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=8
+XNC2 CK2 B2 VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4
 
 * CK1 chain, two inversions after a buffer
-* The delay cell sets the lead of CK2. The last stage drives two flying
-* capacitors (7.1 pF with plate parasitics and wiring). It is sized well
-* beyond the 1.5 ns edge limit because slower edges lengthen the moments
-* where both inverters of a pump stage conduct, which raised the reverse
-* charge at slow_cold.
-XA1 A1 PULSE VDD VSS sg13g2_dlygate4sd1_1
-XPB1 B1 A1 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XNB1 B1 A1 VSS VSS sg13_lv_nmos w=7u l=0.13u ng=2
-XPC1 CK1 B1 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=24
-XNC1 CK1 B1 VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
+* The delay cell sets the lead of CK2, 0.2 ns to 0.4 ns. The last stage drives
+* two flying capacitors, but their top plates float between transfers, so
+* the edge sees far less than the 7 pF of the plates, except for the last
+* part of the rising edge while the transfer current flows. The stages are
+* sized for that tail at slow_cold and no further, because their own gate
+* and junction charge is most of the driver's supply current.
+XA1 A1 PULSE VDD VSS sg13g2_dlygate4sd2_1
+XPB1 B1 A1 VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XNB1 B1 A1 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XPC1 CK1 B1 VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16
+XNC1 CK1 B1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 
 * estimated wire loads
 CWB1 B1 VSS 10f

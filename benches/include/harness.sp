@@ -1,8 +1,11 @@
 * Bench harness of the whole macro
 
-* supplies ramped from zero, the macro on its own source for its current
-VDDA vdda 0 PWL(0 0 10n {vdd})
-VDDB vdd 0 PWL(0 0 10n {vdd})
+* supplies, the macro on its own source for its current
+* The supplies start at full level. A ramp from zero lets the tap selector's
+* gates kick the taps by about 0.2 V, which the speed-up capacitors then hold
+* for some 400 ns.
+VDDA vdda 0 {vdd}
+VDDB vdd 0 {vdd}
 
 * clock through a kit buffer, 100 ps edges at the source
 VCLK clksource 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
@@ -35,3 +38,6 @@ XCLOAD4 vout 0 cap_cmim w=70.7u l=70.7u
 XSINKREF loadref loadref 0 0 sg13_hv_nmos w=20u l=1u
 VSENSE vout sinkdrain 0
 XSINKOUT sinkdrain loadref 0 0 sg13_hv_nmos w=20u l=1u
+
+* start state
+.ic v(vout)={vstart}

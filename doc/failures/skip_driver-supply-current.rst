@@ -18,3 +18,8 @@ That cut went too far for slow_cold. The next slow_cold run gave a worst
 both phases, so the slow phase was not recorded. The likely cause is the
 transfer current that a rising edge carries in its last part. The CK1 stage was widened again to 64 um
 and 24 um, and the CK2 stage to 36 um and 14 um.
+
+A pump bench run at slow_cold with the original wide stages and the shorter
+delay cell gave the same pump figures as the narrower stages (reverse charge
+5.37 % against 5.43 %, current at 3.0 V 84.7 uA against 81.7 uA), so the
+narrower stages were kept.
