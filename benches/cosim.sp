@@ -33,7 +33,7 @@ tran 0.1n 2.3u
 meas tran donetime WHEN v(done)=0.6 RISE=1 > /dev/null
 meas tran flip WHEN v(decide)=0.6 RISE=1 FROM=1.15u > /dev/null
 meas tran vflip FIND v(vout) AT=flip > /dev/null
-let code = (v(code0)[length(time)-1] > 0.6) + 2 * (v(code1)[length(time)-1] > 0.6) + 4 * (v(code2)[length(time)-1] > 0.6) + 8 * (v(code3)[length(time)-1] > 0.6)
+let code = (v(code0)[length(time)-1] gt 0.6) + 2 * (v(code1)[length(time)-1] gt 0.6) + 4 * (v(code2)[length(time)-1] gt 0.6) + 8 * (v(code3)[length(time)-1] gt 0.6)
 let error = 1e3 * (vflip - forcelevel)
 let done_ns = 1e9 * donetime
 echo "flip_error_mv = $&error"

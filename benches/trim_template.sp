@@ -12,7 +12,7 @@ Trim bench deck, search and check from one template
 * pins
 VEN ensource 0 {enlevel*vdd}
 VTEST testsource 0 {testlevel*vdd}
-VRST rstsource 0 PWL(0 0 300n 0 300.1n {vdd})
+VRST rstsource 0 PWL(0 0 50n 0 50.1n {vdd})
 VTRIM0 trimsource0 0 {trimbit0*vdd}
 VTRIM1 trimsource1 0 {trimbit1*vdd}
 VTRIM2 trimsource2 0 {trimbit2*vdd}

@@ -1,7 +1,10 @@
 * Output divider
 
-* Every resistor is a whole number of identical rppd units, so the heads and
-* contacts of the kit model scale with the body and drop out of the ratio.
+* The top and bottom resistors are whole numbers of identical rppd units, so the
+* heads and contacts of the kit model scale with the body and drop out of their
+* ratio. The tap segments and one top unit are cut to length. Equal segments
+* gave code steps from 14.0 to 16.1 mV, because the threshold goes as the
+* inverse of the ratio, and a step above 15 mV breaks the rounding of the trim.
 .subckt divider_unit A B VSS
 XR A B VSS rppd w=0.5u l=5.6u ; 2.98 kOhm at typical, 0.5 um width keeps the body capacitance low
 .ends divider_unit
@@ -16,16 +19,16 @@ XU6 N5 B VSS divider_unit
 CW B VSS 1f ; Metal1 links of six units
 .ends divider_six
 
-.subckt divider_segment A B VSS
-* four units in parallel give a quarter unit between taps
-XU1 A B VSS divider_unit
-XU2 A B VSS divider_unit
-XU3 A B VSS divider_unit
-XU4 A B VSS divider_unit
+.subckt divider_segment A B VSS length=5.6u
+* four parallel units of graded length, so that every code step is 14.7 mV
+XU1 A B VSS rppd w=0.5u l={length}
+XU2 A B VSS rppd w=0.5u l={length}
+XU3 A B VSS rppd w=0.5u l={length}
+XU4 A B VSS rppd w=0.5u l={length}
 .ends divider_segment
 
 .subckt divider VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-* top resistor, 197 units
+* top resistor, 196.56 units
 XT1 VOUT A1 VSS divider_six
 XT2 A1 A2 VSS divider_six
 XT3 A2 A3 VSS divider_six
@@ -62,24 +65,24 @@ XT33 A32 A33 VSS divider_unit
 XT34 A33 A34 VSS divider_unit
 XT35 A34 A35 VSS divider_unit
 XT36 A35 A36 VSS divider_unit
-XT37 A36 T0 VSS divider_unit
+XT37 A36 T0 VSS rppd w=0.5u l=3.016u ; 0.56 unit, sets the centre code at 3.000 V
 
-* tap string, a quarter unit per step
-XS1 T0 T1 VSS divider_segment
-XS2 T1 T2 VSS divider_segment
-XS3 T2 T3 VSS divider_segment
-XS4 T3 T4 VSS divider_segment
-XS5 T4 T5 VSS divider_segment
-XS6 T5 T6 VSS divider_segment
-XS7 T6 T7 VSS divider_segment
-XS8 T7 T8 VSS divider_segment
-XS9 T8 T9 VSS divider_segment
-XS10 T9 T10 VSS divider_segment
-XS11 T10 T11 VSS divider_segment
-XS12 T11 T12 VSS divider_segment
-XS13 T12 T13 VSS divider_segment
-XS14 T13 T14 VSS divider_segment
-XS15 T14 T15 VSS divider_segment
+* tap string
+XS1 T0 T1 VSS divider_segment length=5.886u
+XS2 T1 T2 VSS divider_segment length=5.824u
+XS3 T2 T3 VSS divider_segment length=5.763u
+XS4 T3 T4 VSS divider_segment length=5.702u
+XS5 T4 T5 VSS divider_segment length=5.643u
+XS6 T5 T6 VSS divider_segment length=5.585u
+XS7 T6 T7 VSS divider_segment length=5.527u
+XS8 T7 T8 VSS divider_segment length=5.47u
+XS9 T8 T9 VSS divider_segment length=5.414u
+XS10 T9 T10 VSS divider_segment length=5.359u
+XS11 T10 T11 VSS divider_segment length=5.304u
+XS12 T11 T12 VSS divider_segment length=5.251u
+XS13 T12 T13 VSS divider_segment length=5.198u
+XS14 T13 T14 VSS divider_segment length=5.146u
+XS15 T14 T15 VSS divider_segment length=5.095u
 
 * bottom resistor, 48 units
 XB1 T15 B1 VSS divider_six

@@ -34,7 +34,7 @@ LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
          "iloadset": LOAD, "loadstep": "1.4u"}
 UNTRIMMED = dict(CHECK, vstart=3.0, loadstep="10n")
-STOP = {"search": "1.1u", "check": "2.2u", "untrimmed": "1.0u"}
+STOP = {"search": "0.8u", "check": "2.2u", "untrimmed": "1.0u"}
 NO_LOAD = (0.05e-6, 1.4e-6)
 LOADED = (1.6e-6, 2.2e-6)
 UNTRIMMED_LOADED = (0.3e-6, 1.0e-6)
