@@ -23,7 +23,8 @@ ILOAD vdd loadref {iload}
 save v(vout) v(vdda) i(vdda) i(vsense)
 tran 0.1n 1.4u
 meas tran iavg AVG i(vdda) FROM=0.4u TO=1.4u > /dev/null
-meas tran pout AVG v(vout)*i(vsense) FROM=0.4u TO=1.4u > /dev/null
+let power = v(vout) * i(vsense)
+meas tran pout AVG power FROM=0.4u TO=1.4u > /dev/null
 meas tran supply AVG v(vdda) FROM=0.4u TO=1.4u > /dev/null
 let efficiency = -100 * pout / (iavg * supply)
 echo "efficiency_pct = $&efficiency"

@@ -16,7 +16,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - At fast_hot with 40 uA on 27 pF the output falls 1.64 mV/ns. A pump cycle that started a whole clock period after the decision gave 24 to 29 ns of latency, a post-trim worst case near -58 mV and a load step of up to 43 mV.
      - blocker
      - The skip_driver starts the pump cycle at the CLK falling edge after the decision, with the output transfer (CK1) first, and the tap path stays under 1 ns.
-     - skip_driver bench (delay_ns from CLK falling to CK1), rows load_step and post_trim_valley_error at every corner
+     - row driver_delay (skip_driver bench, CLK falling to CK1), rows load_step and post_trim_valley_error at every corner
    * - 2
      - In a three-stage PGI pump two charge-transfer devices conduct in each phase, so an idle state with every device off does not exist, and idling in the wrong phase delays the output transfer by half a period.
      - major
@@ -26,7 +26,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - At slow_cold the output device's gate driver sees only 0.64 to 0.94 V of drive when CK1 falls, so the output device conducts backwards while it turns off.
      - major
      - A dead time between the phases turns the output device off before the top node falls.
-     - pump bench at slow_cold (reverse_pct), rows settle and regulation
+     - row pump_reverse_charge (pump bench at slow_cold), rows settle and regulation
    * - 4
      - With the comparator clock tied to EN, a trim with EN low saw a frozen decision and returned 0000 or 1111.
      - major
@@ -66,7 +66,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - The pump current bound at fast_hot (240 uA) gave an 89 mV step on 27 pF, against 80 mV.
      - minor
      - The bound is 216 uA.
-     - pump bench at fast_hot (iout3_ua, step_mv), row ripple
+     - rows pump_current_fast and pump_step (pump bench at fast_hot), row ripple
    * - 12
      - The efficiency sum was wrong (43%, not 46%), and the driver term grows with pump activity.
      - minor
@@ -80,10 +80,10 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
    * - 14
      - No bench reported device stress. At fast_hot the top pump node can overshoot to about 3.9 V at the next CK1 rise, above the 3.3 V limit of sg13_hv, across gate-driver devices whose bulk is the substrate.
      - major
-     - The pump bench prints the largest voltage between any two terminals of every pump device, bulk included, at start-up, no load and 40 uA.
-     - pump bench at fast_hot (stress_v), row pump_stress
+     - The pump bench prints the largest voltage between any two terminals of every pump device, bulk included, over a start-up from 0 V with no load and a run at 40 uA. The pull-downs of the lifted gate inverters are isolated NMOS with each p-well on its own source. The first cut measured 2.71 V at fast_hot (schematic, pump bench).
+     - row pump_stress (pump bench at fast_hot)
    * - 15
      - The post-trim row judged the mean of the valleys of a window, so a mean error of -45 mV passed while single valleys lay 54 mV low.
      - major
-     - The trim bench prints, for each window, the error of the single valley furthest from 3.000 V.
+     - The trim bench prints, for each window, the error of the single valley furthest from 3.000 V. The load term of the post-trim budget is 29 mV (the lowest single minimum at fast_hot and 40 uA) in place of the 20 mV of the window mean, which gives a worst total of -48 mV.
      - row post_trim_valley_error, valley finder tests
