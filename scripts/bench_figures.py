@@ -42,9 +42,18 @@ def settle(args, time, vout, ends):
     print(f"final_valley_v = {final['mean']:.6f}")
 
 
+def line(args, *_):
+    means = []
+    for name in ("low.data", "high.data"):
+        time, vout, ends = valley.load(wave_path(name), marker=args.marker)
+        means.append(valley.summarise(valley.skip_cycle_minima(time, vout, ends, *args.window), args.target)["mean"])
+    print(f"valley_change_mv = {1e3 * (means[1] - means[0]):.3f}")
+    print(f"low_supply_valley_v = {means[0]:.6f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["regulation", "load_step", "settle"])
+    parser.add_argument("figure", choices=["regulation", "load_step", "settle", "line"])
     parser.add_argument("--wave", default="wave.data")
     parser.add_argument("--marker", default="v(xdut.ck1)")
     parser.add_argument("--window", nargs=2, type=float, required=True)
@@ -54,9 +63,12 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=3.0)
     args = parser.parse_args(argv)
     try:
-        time, vout, ends = valley.load(wave_path(args.wave), marker=args.marker)
-        {"regulation": regulation, "load_step": load_step, "settle": settle}[args.figure](
-            args, time, vout, ends)
+        if args.figure == "line":
+            line(args)
+        else:
+            time, vout, ends = valley.load(wave_path(args.wave), marker=args.marker)
+            {"regulation": regulation, "load_step": load_step, "settle": settle}[args.figure](
+                args, time, vout, ends)
     except valley.WaveformError as error:
         print(f"bench_figures: error: {error}", file=sys.stderr)
         return 1

@@ -28,6 +28,9 @@ def output_plot(wave, title, path, start=None, stop=None):
     bottom.set_xlabel("time (us)")
     if start is not None:
         bottom.set_xlim(start, stop)
+        shown = [level for when, level in zip(time, table["v(vout)"]) if start <= when <= stop]
+        margin = 0.1 * (max(shown) - min(shown))
+        top.set_ylim(min(shown) - margin, max(shown) + margin)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)

@@ -1,0 +1,38 @@
+Line regulation across the supply range at 20 uA
+.include circuits/chargepump.spice
+.include sg13g2_stdcell.spice
+.include benches/include/harness.sp
+.include benches/include/controller.sp
+
+* pins: enabled at 20 ns, fuses all zero
+VEN ensource 0 PWL(0 0 20n 0 20.1n {vdd})
+VTEST testsource 0 0
+VRST rstsource 0 PWL(0 0 10n 0 10.1n {vdd})
+VTRIM0 trimsource0 0 0
+VTRIM1 trimsource1 0 0
+VTRIM2 trimsource2 0 0
+VTRIM3 trimsource3 0 0
+
+* load
+* start just below the regulated level
+.param vstart=2.95
+
+* load
+ILOAD vdd loadref {iload}
+
+.control
+save v(vout) v(xdut.ck1)
+set wr_singlescale
+set wr_vecnames
+
+* run at both ends of the supply range
+alterparam vdd=1.08
+reset
+tran 0.1n 1.4u
+wrdata low.data v(vout) v(xdut.ck1)
+alterparam vdd=1.32
+reset
+tran 0.1n 1.4u
+wrdata high.data v(vout) v(xdut.ck1)
+.endc
+.end
