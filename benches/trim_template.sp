@@ -1,6 +1,6 @@
 Trim bench deck, search and check from one template
 @HEADER@
-.include @NETLIST@
+@NETLIST@
 .include @STDCELL@
 .include @ROOT@/circuits/chargepump.spice
 .include @ROOT@/benches/include/harness.sp

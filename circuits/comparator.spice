@@ -33,20 +33,23 @@ XCGP VSS GP VSS VSS sg13_lv_nmos w=2u l=1.5u ; about 40 fF, limits the droop of 
 XCGN VSS GN VSS VSS sg13_lv_nmos w=2u l=1.5u
 
 * input stage, integrating on DP and DN while EVAL is high
-XTAIL FOOT EVAL VSS VSS sg13_lv_nmos w=0.5u l=0.5u ; weak, so the pair stays near weak inversion until the latch fires
-XINP DP GP FOOT VSS sg13_lv_nmos w=8u l=0.3u ng=4 ; 2.4 um2 for about 4 mV offset sigma
+XTAIL FOOT EVAL VSS VSS sg13_lv_nmos w=1u l=0.5u ; weak, so the pair stays near weak inversion, and wide enough for the larger hold gates
+XINP DP GP FOOT VSS sg13_lv_nmos w=8u l=0.3u ng=4 ; 2.4 um2, about 3.3 mV of offset sigma on its own
 XINN DN GN FOOT VSS sg13_lv_nmos w=8u l=0.3u ng=4
 XRSP DP EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; precharge, small to keep DP light
 XRSN DN EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * latch, held low by DP and DN until they fall
+* The first stage gives a gain of only about 4 ahead of the latch, so the latch
+* and hold devices are sized for matching as well as speed. Minimum-length
+* devices here gave about 8 mV of offset sigma at the input.
 XLTAIL TOP CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; narrow, it carries a crowbar current until DP and DN fall
-XLPP OUTP OUTN TOP VDD sg13_lv_pmos w=1u l=0.13u
-XLPN OUTN OUTP TOP VDD sg13_lv_pmos w=1u l=0.13u
-XLNP OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XLNN OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XHOLDP OUTP DP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; the side whose DP falls first is released first
-XHOLDN OUTN DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XLPP OUTP OUTN TOP VDD sg13_lv_pmos w=2u l=0.3u ; 0.6 um2, their mismatch was the largest part
+XLPN OUTN OUTP TOP VDD sg13_lv_pmos w=2u l=0.3u
+XLNP OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.3u ; off until the decision, matters less
+XLNN OUTN OUTP VSS VSS sg13_lv_nmos w=1u l=0.3u
+XHOLDP OUTP DP VSS VSS sg13_lv_nmos w=1.5u l=0.5u ; the side whose DP falls first is released first, 0.75 um2 for matching
+XHOLDN OUTN DN VSS VSS sg13_lv_nmos w=1.5u l=0.5u
 
 * wire loads
 CWDP DP VSS 1f

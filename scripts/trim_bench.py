@@ -61,8 +61,10 @@ def write_deck(folder, name, header, values, code):
     with open(os.path.join(ROOT, "benches", "include", "controller.sp")) as handle:
         controller = handle.read().replace("$ROOT", ROOT)
     params = "\n".join(f".param {key}={value}" for key, value in settings.items())
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
     deck = (deck.replace("@HEADER@", header)
-                .replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
+                .replace("@NETLIST@", netlist)
                 .replace("@STDCELL@", STDCELL)
                 .replace("@CONTROLLER@", controller)
                 .replace("@ROOT@", ROOT)

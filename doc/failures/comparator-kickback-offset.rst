@@ -26,3 +26,5 @@ typical    0.55           0                0.12      10.0     3.3
 slow_cold  0.88           0                0.02      8.0      3.4
 fast_hot   0.45           0                0.11      12.6     3.2
 ========== ============== ================ ========= ======== ===========
+
+The latch, hold and tail devices were resized later for matching, as described in Comparator offset under mismatch, and the figures given there replace this table.

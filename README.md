@@ -37,6 +37,14 @@ Pass the project's own tests (the valley finder and the trim bench's header):
 
 The continuous integration script `.ci/run` builds the logic, runs `make test`, then `signoff run signoff/chargepump.toml` whole, and prints signoff/pending.
 
+`make logic` builds the controller's d_cosim library with ngspice's vlnggen script and Verilator into build/logic/. Every closed-loop deck loads it, so run it before `signoff sim` or `signoff run`.
+
+## Simulation cost
+
+A transient of the whole macro (five blocks as transistors, the controller in d_cosim) costs about 2.4 CPU minutes per simulated microsecond. This was measured on the regulation deck at typical (schematic, 1.4 us in 3 min 22 s of one ngspice thread on this machine). The first whole-macro deck, 100 ns of the cosim deck with reltol=1e-4 and the time-step tolerance that ngspice lowers by default when XSPICE devices are present, cost 6.3 CPU minutes per microsecond. Setting reltol=1e-3 and xtrtol=7 brought the same 100 ns to 1.9 CPU minutes per microsecond, and these options are used for every bench.
+
+CI_TIME
+
 ## Pins
 
 | Pin | Direction | Function |
