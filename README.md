@@ -21,7 +21,44 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (the five blocks as hand-written SPICE with estimated wire loads, the controller in d_cosim), simulated with the kit's models. Nothing comes from an extracted layout yet, because the core is not drawn. The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` of this revision on this machine (44.6 minutes of wall time on 8 cores, 345 CPU minutes), with ten fixed-seed mismatch samples for the trim rows. Rows marked "not measured" have no bench yet and stand in signoff/pending, as does the project's own pump_open_circuit row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -27.076 | mV | slow_cold iload=4e-05 sample 5 | -27.076 | 17.908 | met on the schematic |
+| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 28.041 | mV | typical iload=4e-05, sigma of 10 samples | 28.041 | 28.041 | met on the schematic |
+| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 105.55 | mV | slow_cold iload=4e-05 vdd=1.32 | 70.854 | 105.55 | met on the schematic |
+| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.237 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.8967 | 1.237 | met on the schematic |
+| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -30.013 | mV | slow_cold iload=4e-05 | -30.013 | -27.604 | met on the schematic |
+| Supply current with a 20 uA load | at most 300 | 175.89 | uA | typical iload=2e-05 | 175.89 | 175.89 | met on the schematic |
+| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.985 | V | typical iload=2e-05 | 2.985 | 2.985 | met on the schematic |
+| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9827 | V | slow_cold iload=2e-05 | 2.9827 | 2.9859 | met on the schematic |
+| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 14.132 | mV | typical | 14.132 | 14.132 | met on the schematic |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 |  | mV |  |  |  | not measured |
+| Failed checks in the self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
+| Trim cases that the self-checking bench ran | at least 16 |  |  |  |  |  | not measured |
+| Trim controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and design-rule violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
+| Efficiency at 40 uA, typical corner | at least 45 | 39.417 | % | typical iload=4e-05 | 39.417 | 39.417 | missed on the schematic (stretch) |
+| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -117.23 | mV | slow_cold iload=2e-05 | -117.23 | -113.08 | missed on the schematic (stretch) |
+| Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.8423 | V | slow_cold | 3.8423 | 3.8423 | missed on the schematic |
+| Pump output resistance from two held output levels | at most 12 | 11.754 | kOhm | slow_cold | 11.754 | 11.754 | met on the schematic |
+| Pump current into 3.0 V | at least 65 | 82.374 | uA | slow_cold | 82.374 | 82.374 | met on the schematic |
+| Pump current into 3.0 V | at most 216 | 163.62 | uA | fast_hot | 163.62 | 163.62 | met on the schematic |
+| Output step per pump cycle on 27 pF | at most 80 | 60.601 | mV | fast_hot | 60.601 | 60.601 | met on the schematic |
+| Charge flowing back from VOUT per cycle, share of the forward charge | at most 5 | 1.9807 | % | slow_cold | 1.9807 | 1.9807 | met on the schematic |
+| Largest voltage between any two terminals of a pump device, bulk included, over start-up, no load and 40 uA | at most 3.3 | 2.7055 | V | fast_hot | 2.7055 | 2.7055 | met on the schematic |
+| Delay from CLK falling to CK1 rising | at most 2 | 0.8039 | ns | slow_cold | 0.3867 | 0.8039 | met on the schematic |
+| Worst 10 to 90% rise of CK1 and CK2 into the pump | at most 1.5 | 0.85945 | ns | slow_cold | 0.1324 | 0.85945 | met on the schematic |
+| Pump cycles missed or added against the captured decisions | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 1.2814 | ns | slow_cold | 0.81904 | 1.2814 | met on the schematic |
+| Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1389 | kOhm | slow_cold | 0.232 | 4.1389 | met on the schematic |
+| Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.6736 | ns | slow_cold | -0.4197 | 0.6736 | met on the schematic |
+| Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 
 ## Running it
 
