@@ -80,7 +80,7 @@ The continuous integration script `.ci/run` builds the logic, runs `make test`, 
 
 A transient of the whole macro (five blocks as transistors, the controller in d_cosim) costs about 2.4 CPU minutes per simulated microsecond. This was measured on the regulation deck at typical (schematic, 1.4 us in 3 min 22 s of one ngspice thread on this machine). The first whole-macro deck, 100 ns of the cosim deck with reltol=1e-4 and the time-step tolerance that ngspice lowers by default when XSPICE devices are present, cost 6.3 CPU minutes per microsecond. Setting reltol=1e-3 and xtrtol=7 brought the same 100 ns to 1.9 CPU minutes per microsecond, and these options are used for every bench.
 
-CI_TIME
+The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the whole sign-off) took 42 minutes 42 seconds of wall time and 329 CPU minutes on this machine (8 cores). Its verdict was SIGNOFF OPEN, with every failed item on the pending list, and its results table equals the one above.
 
 ## Pins
 
@@ -112,7 +112,7 @@ The search returns the smallest code whose threshold is at or above 3.000 V (15 
 | circuits/ | one block a file, hand-written SPICE; chargepump.spice connects them |
 | logic/ | trim controller and its d_cosim wrapper |
 | benches/ | ngspice decks, the shared harness and the trim bench template |
-| scripts/ | valley finder, the closed-loop bench figures and the trim bench |
+| scripts/ | valley finder, the closed-loop bench figures, the trim bench and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
 | tests/ | tests of the project's own measurements |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review table and the notes on design failures |
+| doc/ | datasheet with its plots, the design review table, and one note for each design failure met (doc/failures/) |
