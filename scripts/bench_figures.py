@@ -43,10 +43,8 @@ def settle(args, time, vout, ends):
 
 
 def line(args, *_):
-    means = []
-    for name in ("low.data", "high.data"):
-        time, vout, ends = valley.load(wave_path(name), marker=args.marker)
-        means.append(valley.summarise(valley.skip_cycle_minima(time, vout, ends, *args.window), args.target)["mean"])
+    means = [valley.window_valley(wave_path(name), *args.window, marker=args.marker, target=args.target)["mean"]
+             for name in ("low.data", "high.data")]
     print(f"valley_change_mv = {1e3 * (means[1] - means[0]):.3f}")
     print(f"low_supply_valley_v = {means[0]:.6f}")
 

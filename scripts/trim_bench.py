@@ -38,6 +38,7 @@ STOP = {"search": "0.8u", "check": "2.2u", "untrimmed": "1.0u"}
 NO_LOAD = (0.05e-6, 1.4e-6)
 LOADED = (1.6e-6, 2.2e-6)
 UNTRIMMED_LOADED = (0.3e-6, 1.0e-6)
+MARKER = "v(xdut.ck1)"
 
 
 class TrimError(Exception):
@@ -115,11 +116,6 @@ def read_code(output):
     return sum(int(float(found[f"code_bit{bit}"]) > vdd / 2) << bit for bit in range(4))
 
 
-def window(wave, target, span):
-    time, vout, ends = valley.load(wave, marker="v(xdut.ck1)")
-    return valley.summarise(valley.skip_cycle_minima(time, vout, ends, *span), target)
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
@@ -138,7 +134,8 @@ def main():
     deck = write_deck(folder, "check", header, CHECK, code)
     simulate(folder, "check", deck)
     wave = os.path.join(folder, "check.data")
-    for result in (window(wave, target, NO_LOAD), window(wave, target, LOADED)):
+    for result in (valley.window_valley(wave, *NO_LOAD, marker=MARKER, target=target),
+                   valley.window_valley(wave, *LOADED, marker=MARKER, target=target)):
         print(f"post_error_mv = {1e3 * (result['furthest'] - target):.3f}")
     print(f"trim_code = {code}")
 
@@ -146,7 +143,8 @@ def main():
     if corner == "typical":
         deck = write_deck(folder, "untrimmed", header, UNTRIMMED, 0)
         simulate(folder, "untrimmed", deck)
-        loaded = window(os.path.join(folder, "untrimmed.data"), target, UNTRIMMED_LOADED)
+        loaded = valley.window_valley(os.path.join(folder, "untrimmed.data"), *UNTRIMMED_LOADED,
+                                      marker=MARKER, target=target)
         print(f"pre_valley_mv = {1e3 * loaded['mean']:.3f}")
     return 0
 
