@@ -12,7 +12,7 @@ LOGIC_SOURCES := logic/trim_controller.sv logic/trim_controller_cosim.sv
 LOGIC_DIR := build/logic
 COSIM_LIBRARY := $(LOGIC_DIR)/trim_controller_cosim.so
 
-.PHONY: all logic clean test
+.PHONY: all logic layout clean test
 
 all: logic
 
@@ -32,8 +32,22 @@ $(COSIM_LIBRARY): $(LOGIC_SOURCES)
 	test -s $@
 	@echo "logic: $@ ready"
 
+# Draw the matching core
+# Each script writes build/layout/BLOCK.gds itself.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@echo "layout: drawing $*"
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
 clean:
-	rm -rf $(LOGIC_DIR)
+	rm -rf $(LOGIC_DIR) build/layout
 
 # Run the project's own tests
 test: logic

@@ -2,6 +2,7 @@ Trim search in d_cosim with EN low
 .include circuits/chargepump.spice
 .include sg13g2_stdcell.spice
 .include benches/include/harness.sp
+.include benches/include/supply.sp
 .include benches/include/controller.sp
 
 * pins: test mode with EN low, reset released after the forced level settles

@@ -4,6 +4,14 @@ Efficiency at 40 uA
 .include benches/include/harness.sp
 .include benches/include/controller.sp
 
+* supplies, one for each strap of the macro and one for the testbench
+VPUMP vddpump 0 {vdd}
+VDRIVER vdddriver 0 {vdd}
+VCOMPARE vddcompare 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDB vdd 0 {vdd}
+XDUT vddpump vdddriver vddcompare vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump
+
 * pins: enabled at 20 ns, fuses all zero
 VEN ensource 0 PWL(0 0 20n 0 20.1n {vdd})
 VTEST testsource 0 0
@@ -20,13 +28,32 @@ VTRIM3 trimsource3 0 0
 ILOAD vdd loadref {iload}
 
 .control
-save v(vout) v(vdda) i(vdda) i(vsense)
+save v(vout) i(vpump) i(vdriver) i(vcompare) i(vdda) i(vsense)
 tran 0.1n 1.4u
-meas tran iavg AVG i(vdda) FROM=0.4u TO=1.4u > /dev/null
+
+* measure each strap's mean current
+meas tran ipump AVG i(vpump) FROM=0.4u TO=1.4u > /dev/null
+meas tran idriver AVG i(vdriver) FROM=0.4u TO=1.4u > /dev/null
+meas tran icompare AVG i(vcompare) FROM=0.4u TO=1.4u > /dev/null
+meas tran irest AVG i(vdda) FROM=0.4u TO=1.4u > /dev/null
 let power = v(vout) * i(vsense)
 meas tran pout AVG power FROM=0.4u TO=1.4u > /dev/null
-meas tran supply AVG v(vdda) FROM=0.4u TO=1.4u > /dev/null
-let efficiency = -100 * pout / (iavg * supply)
+let supply = @vpump[dc]
+let total = ipump + idriver + icompare + irest
+let efficiency = 100 * pout / (-total * supply)
+let pump_ua = -1e6 * ipump
+let driver_ua = -1e6 * idriver
+let comparator_ua = -1e6 * icompare
+let rest_ua = -1e6 * irest
+let idd_ua = -1e6 * total
+meas tran iload_avg AVG i(vsense) FROM=0.4u TO=1.4u > /dev/null
+let load_ua = 1e6 * iload_avg
 echo "efficiency_pct = $&efficiency"
+echo "pump_ua = $&pump_ua"
+echo "driver_ua = $&driver_ua"
+echo "comparator_ua = $&comparator_ua"
+echo "rest_ua = $&rest_ua"
+echo "idd_ua = $&idd_ua"
+echo "load_ua = $&load_ua"
 .endc
 .end

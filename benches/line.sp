@@ -4,6 +4,15 @@ Line regulation across the supply range at 20 uA
 .include benches/include/harness.sp
 .include benches/include/controller.sp
 
+* supplies stepped from 1.08 V to 1.32 V in 100 ns within the run
+* A second run after an ngspice reset left the d_cosim controller's outputs at
+* zero, so both supply levels are measured in one transient. The step kicks the
+* taps through the selector's gate overlap, and the valley takes about 1.5 us
+* to recover, so the high window starts 1.7 us after the step.
+VDDA vdda 0 PWL(0 1.08 0.9u 1.08 1.0u 1.32)
+VDDB vdd 0 PWL(0 1.08 0.9u 1.08 1.0u 1.32)
+XDUT vdda vdda vdda vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump
+
 * pins: enabled at 20 ns, fuses all zero
 VEN ensource 0 PWL(0 0 20n 0 20.1n {vdd})
 VTEST testsource 0 0
@@ -13,7 +22,6 @@ VTRIM1 trimsource1 0 0
 VTRIM2 trimsource2 0 0
 VTRIM3 trimsource3 0 0
 
-* load
 * start just below the regulated level
 .param vstart=2.95
 
@@ -21,18 +29,10 @@ VTRIM3 trimsource3 0 0
 ILOAD vdd loadref {iload}
 
 .control
-save v(vout) v(xdut.ck1)
+save v(vout) v(xdut.ck1) v(vdda)
+tran 0.1n 3.4u
 set wr_singlescale
 set wr_vecnames
-
-* run at both ends of the supply range
-alterparam vdd=1.08
-reset
-tran 0.1n 1.4u
-wrdata low.data v(vout) v(xdut.ck1)
-alterparam vdd=1.32
-reset
-tran 0.1n 1.4u
-wrdata high.data v(vout) v(xdut.ck1)
+wrdata wave.data v(vout) v(xdut.ck1) v(vdda)
 .endc
 .end

@@ -2,6 +2,7 @@ Load step from 0 to 40 uA
 .include circuits/chargepump.spice
 .include sg13g2_stdcell.spice
 .include benches/include/harness.sp
+.include benches/include/supply.sp
 .include benches/include/controller.sp
 
 * pins: enabled at 20 ns, fuses all zero

@@ -2,6 +2,7 @@ Regulation at 20 uA with the untrimmed code
 .include circuits/chargepump.spice
 .include sg13g2_stdcell.spice
 .include benches/include/harness.sp
+.include benches/include/supply.sp
 .include benches/include/controller.sp
 
 * pins: enabled at 20 ns, fuses all zero

@@ -2,6 +2,7 @@ Settling from enable at 40 uA
 .include circuits/chargepump.spice
 .include sg13g2_stdcell.spice
 .include benches/include/harness.sp
+.include benches/include/supply.sp
 .include benches/include/controller.sp
 
 * pins: enabled at 20 ns, fuses all zero

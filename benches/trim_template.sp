@@ -4,6 +4,7 @@ Trim bench deck, search and check from one template
 .include @STDCELL@
 .include @ROOT@/circuits/chargepump.spice
 .include @ROOT@/benches/include/harness.sp
+.include @ROOT@/benches/include/supply.sp
 @CONTROLLER@
 
 * run settings

@@ -1,15 +1,18 @@
 * Charge pump regulator top level
 
-.subckt chargepump VDD VSS CLK VREF EN TEST CTRLCLK DECIDE SEL0 SEL1 SEL2 SEL3 VOUT
+* The pump, the driver and the comparator have supply straps of their own, which
+* the macro's VDD ring joins. The efficiency testbench feeds them apart.
+.subckt chargepump VDDPUMP VDDDRIVER VDDCOMPARE VDD VSS CLK VREF EN TEST CTRLCLK DECIDE
++ SEL0 SEL1 SEL2 SEL3 VOUT
 
 * power path
-XDRIVER VDD VSS CLK EN TEST OUTP OUTN CMPCLK DECIDE CK1 CK2 skip_driver
-XPUMP VDD VSS CK1 CK2 VOUT pump
+XDRIVER VDDDRIVER VSS CLK EN TEST OUTP OUTN CMPCLK DECIDE CK1 CK2 skip_driver
+XPUMP VDDPUMP VSS CK1 CK2 VOUT pump
 
 * matching core
 XDIVIDER VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 divider
 XSELECT VDD VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 TAP tap_selector
-XCOMPARE VDD VSS CMPCLK VREF TAP OUTP OUTN comparator
+XCOMPARE VDDCOMPARE VSS CMPCLK VREF TAP OUTP OUTN comparator
 
 * controller clock, stopped outside test mode
 XCLOCKGATE CTRLCLK CLK TEST VDD VSS sg13g2_lgcp_1

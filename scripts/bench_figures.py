@@ -32,6 +32,7 @@ def load_step(args, time, vout, ends):
     mean_change = sum(after) / len(after) - sum(before) / len(before)
     print(f"valley_change_mv = {1e3 * change:.3f}")
     print(f"mean_change_mv = {1e3 * mean_change:.3f}")
+    print(f"noload_drift_mv = {1e3 * valley.drift(before):.3f}")
 
 
 def settle(args, time, vout, ends):
@@ -42,11 +43,16 @@ def settle(args, time, vout, ends):
     print(f"final_valley_v = {final['mean']:.6f}")
 
 
-def line(args, *_):
-    means = [valley.window_valley(wave_path(name), *args.window, marker=args.marker, target=args.target)["mean"]
-             for name in ("low.data", "high.data")]
-    print(f"valley_change_mv = {1e3 * (means[1] - means[0]):.3f}")
-    print(f"low_supply_valley_v = {means[0]:.6f}")
+def line(args, time, vout, ends):
+    if not args.high:
+        raise valley.WaveformError("the line figure needs --high")
+    low = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *args.window), args.target)
+    high = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *args.high), args.target)
+    step = valley.skip_cycle_minima(time, vout, ends, args.window[0], args.high[0])
+    print(f"valley_change_mv = {1e3 * (high['mean'] - low['mean']):.3f}")
+    print(f"low_supply_valley_v = {low['mean']:.6f}")
+    print(f"high_supply_valley_v = {high['mean']:.6f}")
+    print(f"step_dip_mv = {1e3 * (min(step) - low['mean']):.3f}")
 
 
 def main(argv=None):
@@ -56,17 +62,15 @@ def main(argv=None):
     parser.add_argument("--marker", default="v(xdut.ck1)")
     parser.add_argument("--window", nargs=2, type=float, required=True)
     parser.add_argument("--loaded", nargs=2, type=float)
+    parser.add_argument("--high", nargs=2, type=float)
     parser.add_argument("--enable", type=float, default=0.0)
     parser.add_argument("--band", type=float, default=0.05)
     parser.add_argument("--target", type=float, default=3.0)
     args = parser.parse_args(argv)
     try:
-        if args.figure == "line":
-            line(args)
-        else:
-            time, vout, ends = valley.load(wave_path(args.wave), marker=args.marker)
-            {"regulation": regulation, "load_step": load_step, "settle": settle}[args.figure](
-                args, time, vout, ends)
+        time, vout, ends = valley.load(wave_path(args.wave), marker=args.marker)
+        {"regulation": regulation, "load_step": load_step, "settle": settle, "line": line}[args.figure](
+            args, time, vout, ends)
     except valley.WaveformError as error:
         print(f"bench_figures: error: {error}", file=sys.stderr)
         return 1

@@ -112,6 +112,13 @@ def worst_change(before, after):
     return rise if abs(rise) > abs(fall) else fall
 
 
+def drift(minima, least=2):
+    """Last minus first valley of a window, in time order."""
+    if len(minima) < least:
+        raise WaveformError(f"{len(minima)} skip cycles in the window, need {least}")
+    return minima[-1] - minima[0]
+
+
 def settle_time(valleys, final, band):
     """Time of the first valley from which every later valley stays in the band."""
     if not valleys:

@@ -112,6 +112,30 @@ class Change(unittest.TestCase):
             valley.worst_change([], [3.0])
 
 
+class Drift(unittest.TestCase):
+    def test_drift_rising(self):
+        print("drift of rising valleys")
+        self.assertAlmostEqual(valley.drift([2.989, 2.993, 2.996, 2.999]), 0.010)
+
+    def test_drift_falling(self):
+        print("drift of falling valleys keeps its sign")
+        self.assertAlmostEqual(valley.drift([2.999, 2.996, 2.993, 2.989]), -0.010)
+
+    def test_drift_from_waveform(self):
+        print("drift of a sawtooth whose valleys climb")
+        valleys = [2.980, 2.984, 2.988, 2.992]
+        with tempfile.TemporaryDirectory() as directory:
+            path = write_wave(directory, *sawtooth(valleys))
+            time, vout, ends = valley.load(path)
+            minima = valley.skip_cycle_minima(time, vout, ends, 0.0, 1.0)
+        self.assertAlmostEqual(valley.drift(minima), 0.008)
+
+    def test_drift_one_cycle(self):
+        print("drift of a single valley fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.drift([3.0])
+
+
 class Settle(unittest.TestCase):
     def test_settle_known(self):
         print("settle time of a known valley sequence")

@@ -1,11 +1,7 @@
 * Bench harness of the whole macro
 
-* supplies, the macro on its own source for its current
-* The supplies start at full level. A ramp from zero lets the tap selector's
-* gates kick the taps by about 0.2 V, which the speed-up capacitors then hold
-* for some 400 ns.
-VDDA vdda 0 {vdd}
-VDDB vdd 0 {vdd}
+* The macro and its supplies are in supply.sp, or in the deck where it feeds
+* them apart.
 
 * clock through a kit buffer, 100 ps edges at the source
 VCLK clksource 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
@@ -24,9 +20,6 @@ XTRIM0 trim0 trimsource0 vdd 0 sg13g2_buf_1
 XTRIM1 trim1 trimsource1 vdd 0 sg13g2_buf_1
 XTRIM2 trim2 trimsource2 vdd 0 sg13g2_buf_1
 XTRIM3 trim3 trimsource3 vdd 0 sg13g2_buf_1
-
-* macro
-XDUT vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump
 
 * load: 30 pF of cap_cmim, four 70.7 um squares (1.5 fF/um2 typical)
 XCLOAD1 vout 0 cap_cmim w=70.7u l=70.7u
