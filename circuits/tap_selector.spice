@@ -3,6 +3,7 @@
 * Each leaf is a NAND4 of the code literals and an inverter. The pass gate is a wide PMOS
 * beside a small NMOS, because at 0.6 V and slow_cold the NMOS hardly conducts.
 * IHP's MOS subcircuits compute as, ad, ps and pd from w and ng when they are zero.
+* The wire loads come from the extracted layout, because LVS refuses ideal capacitors.
 .subckt tap_leaf VDD VSS TK TAP A B C D
 * decode
 XNA1 ENB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static decode, minimum size
@@ -49,15 +50,4 @@ XL12 VDD VSS T12 TAP SB0 SB1 SEL2 SEL3 tap_leaf
 XL13 VDD VSS T13 TAP SEL0 SB1 SEL2 SEL3 tap_leaf
 XL14 VDD VSS T14 TAP SB0 SEL1 SEL2 SEL3 tap_leaf
 XL15 VDD VSS T15 TAP SEL0 SEL1 SEL2 SEL3 tap_leaf
-
-* wire loads, 20 fF on the TAP run and 5 fF on each literal line
-CW_TAP TAP VSS 20f
-CW_S0 SEL0 VSS 5f
-CW_B0 SB0 VSS 5f
-CW_S1 SEL1 VSS 5f
-CW_B1 SB1 VSS 5f
-CW_S2 SEL2 VSS 5f
-CW_B2 SB2 VSS 5f
-CW_S3 SEL3 VSS 5f
-CW_B3 SB3 VSS 5f
 .ends tap_selector
