@@ -12,9 +12,9 @@ LOGIC_SOURCES := logic/trim_controller.sv logic/trim_controller_cosim.sv
 LOGIC_DIR := build/logic
 COSIM_LIBRARY := $(LOGIC_DIR)/trim_controller_cosim.so
 
-.PHONY: all logic layout clean test
+.PHONY: all logic layout layout-plots crossings clean test
 
-all: logic
+all: logic layout
 
 logic: $(COSIM_LIBRARY)
 
@@ -45,6 +45,19 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
+
+# Plot the drawn blocks for the datasheet
+layout-plots: layout
+	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -0.5 71 42
+
+# Run the block testbenches at the crossings of the ranges
+# Not part of CI: the table is committed.
+CROSSING_BENCHES := pump skip_driver comparator divider tap_selector
+CROSSING_CORNERS := slow_cold,fast_low_supply,slow_mos_fast_passives,fast_mos_slow_passives
+
+crossings: logic layout
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+	python3 scripts/crossings_table.py build/crossings/spec sweeps/crossings.rst --benches $(CROSSING_BENCHES)
 
 clean:
 	rm -rf $(LOGIC_DIR) build/layout

@@ -18,7 +18,7 @@ XIP EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; drives only the 4 um pass NMOS
 XIN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * pass gate
-XTP TK ENB TAP VDD sg13_lv_pmos w=28u l=0.13u ng=14 ; about 4.2 kOhm at 0.58 V and slow_cold
+XTP TK ENB TAP VDD sg13_lv_pmos w=28u l=0.13u ng=2 ; about 4.1 kOhm at 0.58 V and slow_cold, two fingers to keep the extracted device count low
 XTN TK EN TAP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; helps at fast corners, adds little junction
 .ends tap_leaf
 

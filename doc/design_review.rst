@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. A second reading of the plan added the cases 13 to 15. Where a covering bench is not built yet, the case stands on the pending list in signoff/pending.
+The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Where a covering bench is not built yet, the case stands on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -72,17 +72,17 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - minor
      - The controller clock stops outside test mode, and the driver and comparator currents are held to their terms.
      - stretch row efficiency, printed as measured
-   * - 13
+   * - A1
      - Nothing defined when a search starts. A search started by TEST ends in 640 ns, before a tester supply settles, and a second TEST pulse is never seen by the stopped clock, so DONE stays high with a stale code.
      - major
      - RST_N low clears DONE and the search state, and a search starts on the first controller clock after RST_N rises with TEST high. The tester pulses RST_N after the forced level settles, before every search.
      - cosim and trim benches (reset released after settling), controller smoke bench with a second search. The self-checking logic bench is not built yet (pending).
-   * - 14
+   * - A2
      - No bench reported device stress. At fast_hot the top pump node can overshoot to about 3.9 V at the next CK1 rise, above the 3.3 V limit of sg13_hv, across gate-driver devices whose bulk is the substrate.
      - major
      - The pump bench prints the largest voltage between any two terminals of every pump device, bulk included, over a start-up from 0 V with no load and a run at 40 uA. The pull-downs of the lifted gate inverters are isolated NMOS with each p-well on its own source. The first cut measured 2.71 V at fast_hot (schematic, pump bench).
      - row pump_stress (pump bench at fast_hot)
-   * - 15
+   * - A3
      - The post-trim row judged the mean of the valleys of a window, so a mean error of -45 mV passed while single valleys lay 54 mV low.
      - major
      - The trim bench prints, for each window, the error of the single valley furthest from 3.000 V. The load term of the post-trim budget is 29 mV (the lowest single minimum at fast_hot and 40 uA) in place of the 20 mV of the window mean, which gives a worst total of -48 mV.

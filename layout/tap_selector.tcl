@@ -16,8 +16,11 @@ set y_nmos 2.7
 set y_code 5.6
 set y_pmos 12.3
 set y_vdd 14.5
-set y_pass 17.2
-set y_taps 20.2
+set pass_fingers 2
+set pass_finger 14.0
+set pass_half [expr {$pass_finger / 2}]
+set y_pass [expr {16.2 + $pass_half}]
+set y_taps [expr {$y_pass + $pass_half + 2.0}]
 set width [expr {$first_leaf + 16 * $leaf_pitch}]
 set y_tap [expr {$y_pass - 0.4}]
 
@@ -85,7 +88,9 @@ proc stub {x y1 y2} {
 }
 
 # Devices
-# w is per finger: the pass PMOS is 14 x 2 um and the pass NMOS 2 x 2 um.
+# w is per finger: the pass PMOS is 2 x 14 um and the pass NMOS 2 x 2 um. The
+# extracted netlist holds one device for each finger, and the macro's CPU time
+# goes with the device count, so the pass PMOS has two long fingers.
 # Small devices get no source, drain or gate vias from the generator, because
 # their Metal2 pads break M2.b and M2.d, and one gate row only, so their gates
 # face the code lines. set_y_to_guard keeps the tie ring clear of the pads.
@@ -97,7 +102,7 @@ set inv_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 guard 
     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
 set inv_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 guard 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
-set pass_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 2 l 0.13 nf 14 guard 1 \
+set pass_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pass_finger l 0.13 nf $pass_fingers guard 1 \
     topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
 set pass_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 guard 1 \
     topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
@@ -116,7 +121,7 @@ proc place {cell x y} {
 # Rails, well and lines
 hline m1 0 $width [expr {$y_vss + 0.14}] 0.14
 hline m1 0 $width [expr {$y_vdd + 0.14}] 0.14
-rect nwell 0 [expr {$y_pmos - 2.235}] $width [expr {$y_pass + 2.435}]
+rect nwell 0 [expr {$y_pmos - 2.235}] $width [expr {$y_pass + $pass_half + 1.435}]
 for {set j 0} {$j < 8} {incr j} {
     hline m3 0 $width [expr {$y_code + $j * $line_pitch}] 0.15
 }
@@ -181,7 +186,7 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     stub $x_pn [expr {$y_nmos - 2.005}] [expr {$y_vss + 0.14}]
     stub $x_nand [expr {$y_pmos + 1.455}] [expr {$y_vdd + 0.14}]
     stub $x_inv [expr {$y_pmos + 1.605}] [expr {$y_vdd + 0.14}]
-    stub $x_pp [expr {$y_pass - 2.005}] [expr {$y_vdd + 0.14}]
+    stub $x_pp [expr {$y_pass - $pass_half - 1.005}] [expr {$y_vdd + 0.14}]
 
     # Decode the code literals
     # Bit i of the leaf number picks SELi (line 2i) or SBi (line 2i+1).
@@ -206,7 +211,7 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     drain_via [expr {$x_nand - 0.51}] [expr {$y_pmos + 0.175}] 1
     set y_high [drain_via [expr {$x_nand + 0.51}] [expr {$y_pmos + 0.175}] 1]
     hline m2 [expr {$x_nand - 0.66}] [expr {$x_enb + 0.1}] $y_high
-    vline m2 $x_enb [expr {$y_low - 0.1}] [expr {$y_pass - 1.0}]
+    vline m2 $x_enb [expr {$y_low - 0.1}] [expr {$y_pass - $pass_half}]
 
     # Drive ENB into the inverter gates
     set y_low [gate_via $x_inv [expr {$y_nmos + 0.275}] 1]
@@ -226,11 +231,13 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     rect m2 [expr {$x_pn - 0.355}] [expr {$y_nmos + 0.98}] [expr {$x_pn + 0.355}] [expr {$y_nmos + 1.27}]
 
     # Join the pass PMOS gates to ENB
-    rect m2 [expr {$x_pp - 3.415}] [expr {$y_pass - 1.27}] [expr {$x_pp + 3.415}] [expr {$y_pass - 0.98}]
+    set span [expr {0.51 * $pass_fingers / 2}]
+    rect m2 [expr {min($x_pp - $span + 0.155, $x_enb - 0.1)}] [expr {$y_pass - $pass_half - 0.27}] \
+        [expr {$x_pp + $span - 0.155}] [expr {$y_pass - $pass_half + 0.02}]
 
     # Comb the pass PMOS: even strips to the tap, odd strips to TAP
-    for {set s 0} {$s < 15} {incr s} {
-        set x [expr {$x_pp - 3.57 + 0.51 * $s}]
+    for {set s 0} {$s <= $pass_fingers} {incr s} {
+        set x [expr {$x_pp - $span + 0.51 * $s}]
         if {$s % 2 == 0} {
             via via1 $x [expr {$y_pass + 0.6}]
         } else {
@@ -238,8 +245,9 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
             via via2 $x [expr {$y_pass - 0.4}]
         }
     }
-    hline m2 [expr {$x_pp - 3.72}] [expr {$x_tk + 0.19}] [expr {$y_pass + 0.6}]
-    hline m2 [expr {$x_pp - 3.21}] [expr {$x_pp + 3.21}] $y_tap
+    hline m2 [expr {$x_pp - $span - 0.15}] [expr {$x_tk + 0.19}] [expr {$y_pass + 0.6}]
+    set reach [expr {max($span - 0.36, 0.19)}]
+    rect m2 [expr {$x_pp - $reach}] [expr {$y_tap - 0.19}] [expr {$x_pp + $reach}] [expr {$y_tap + 0.19}]
     pad m2 $x_tk [expr {$y_pass + 0.6}]
     via via2 $x_tk [expr {$y_pass + 0.6}]
     pad m3 $x_tk [expr {$y_pass + 0.6}]
