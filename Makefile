@@ -40,6 +40,9 @@ LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
+# The divider's script reads its resistor table from the netlist.
+build/layout/divider.gds: circuits/divider.spice scripts/add_extblock.py
+
 build/layout/%.gds: layout/%.tcl
 	@echo "layout: drawing $*"
 	mkdir -p build/layout
@@ -49,6 +52,7 @@ build/layout/%.gds: layout/%.tcl
 # Plot the drawn blocks for the datasheet
 layout-plots: layout
 	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -0.5 71 42
+	python3 scripts/plot_layout.py build/layout/divider.gds doc/plots/layout_divider.png --size 900 760
 
 # Run the block testbenches at the crossings of the ranges
 # Not part of CI: the table is committed.

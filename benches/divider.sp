@@ -37,6 +37,9 @@ let vh = 0.5*@vdd[dc]
 let lagworst = 0
 let current = 0
 let vth8 = 0
+let top = 0
+let middle = 0
+let bottom = 0
 let stepmin = 0
 let stepmax = 0
 let span = 0
@@ -73,6 +76,11 @@ while c lt 3
     let stepmax = vecmax(steps)
     let span = (vth[15] - vth[0])*1e3
     let vth8 = vth[8]
+    meas tran vt0 find v(t0) at=290n > /dev/null
+    meas tran vt15 find v(t15) at=290n > /dev/null
+    let top = (vo - vt0)/current*1e3
+    let middle = (vt0 - vt15)/current*1e3
+    let bottom = vt15/current*1e3
   end
 
 * lag, time from VOUT crossing 3.0 V to TAP crossing 3.0 V times the tap's
@@ -92,6 +100,11 @@ end
 
 echo "current_ua = $&current"
 echo "vth8_v = $&vth8"
+let vth8mv = vth8*1e3
+echo "vth8_mv = $&vth8mv"
+echo "top_kohm = $&top"
+echo "string_kohm = $&middle"
+echo "bottom_kohm = $&bottom"
 echo "step_min_mv = $&stepmin"
 echo "step_max_mv = $&stepmax"
 echo "span_mv = $&span"

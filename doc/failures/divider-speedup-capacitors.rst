@@ -23,3 +23,8 @@ Code   typical  slow_cold fast_hot
 ====== ======== ========= ========
 
 Because the lag moves by about 1.1 ns between corners at T15, the margin is small at both ends of the range. A selector with a lower resistance at slow_cold would widen it.
+
+Replaced
+--------
+
+Reducing the bottom capacitors below the resistive ratio bought the lead with a ratio error that relaxes over about 400 ns, and that error made the no-load valleys drift. The capacitors were rebalanced as described in "Divider speed-up capacitors left a slow tail", and the table above no longer applies.
