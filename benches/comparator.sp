@@ -14,7 +14,7 @@ XCKBUF clk ckin vdd 0 sg13g2_buf_1
 * reference input, as a bandgap buffer would drive it
 * The ramp source is zero for the first 200 ns, so only the offset run sees it.
 Vref refsrc 0 {vref}
-Vramp refbase refsrc pwl(0 0 200n 0 210n 2m 610n -2m 1010n 2m)
+Vramp refbase refsrc pwl(0 0 200n 0 210n 25m 1210n -25m 2210n 25m)
 Rref refbase inp 10k
 XCREF inp 0 cap_cmim w=25.8u l=25.8u
 
@@ -47,7 +47,7 @@ while sign gt -2
   let vt = vr - sign*1m
   alter vtap dc = $&vt
   echo "INN - INP = $&sign mV with the sign flipped, 20 cycles"
-  tran 10p 201n
+  tran 20p 201n
   meas tran vmax max v(inn) from=101n to=201n > /dev/null
   meas tran vmin min v(inn) from=101n to=201n > /dev/null
   let pp = (vmax - vmin)*1e3
@@ -88,22 +88,27 @@ while sign gt -2
   let sign = sign - 2
 end
 
-* offset run, INP ramped 0.1 mV per cycle down through INN and back up
+* offset run, INP ramped 0.5 mV per cycle from +25 mV down through INN and back up
 * Each flip level is the mean of the INP - INN source difference at the last
 * cycle before and the first cycle after the change, so a cycle that toggles
-* near balance widens the bracket instead of adding a flip.
+* near balance widens the bracket instead of adding a flip. A direction that
+* starts on the new decision has no bracket and counts no flip. INP lags its source
+* by about 0.5 mV on the ramp, and the mean of both directions cancels the lag.
+* Only decisions are judged here, so a 100 ps step is enough.
 alter vtap dc = $&vr
-echo "offset run, INP ramped from +2 mV to -2 mV and back"
-tran 10p 1011n
+echo "offset run, INP ramped from +25 mV to -25 mV and back"
+tran 100p 2211n
 let lastkept = 0
 let firstnew = 0
 let flipsum = 0
 let flips = 0
 let direction = 0
 while direction lt 2
-  let n = 21 + direction*40
-  let nend = n + 40
+  let n = 26 + direction*100
+  let nend = n + 95
   let seen = 0
+  let kept = 0
+  let valid = 0
   let lastkept = 0
   while n lt nend
     let tedge = 1n + n*10n
@@ -118,15 +123,18 @@ while direction lt 2
     let start = 1 - direction
     if outp_won eq start
       let lastkept = level
+      let kept = 1
     else
       if seen eq 0
         let firstnew = level
         let seen = 1
+        let valid = kept
       end
     end
     let n = n + 1
   end
-  if seen
+  if valid
+    echo "direction $&direction flips between $&lastkept and $&firstnew mV"
     let flipsum = flipsum + (lastkept + firstnew)/2
     let flips = flips + 1
   end

@@ -87,3 +87,33 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - major
      - The trim bench prints, for each window, the error of the single valley furthest from 3.000 V. The load term of the post-trim budget is 29 mV (the lowest single minimum at fast_hot and 40 uA) in place of the 20 mV of the window mean, which gives a worst total of -48 mV.
      - row post_trim_valley_error, valley finder tests
+   * - 13
+     - The CI budget could not close as planned. The first whole run used 347 CPU minutes (44 minutes on 8 cores), 223 of them in the trim testbench, which simulates 100 us at about 2.2 CPU minutes per us, and the model bench, the drawn-block configurations, the comparator samples, the flow and four faults add 60 to 80 more.
+     - major
+     - A whole-run budget of 200 CPU minutes. KLU in every simulation, a divider of 71 rppd in place of 305, a selector whose pass PMOS is drawn with two fingers (232 extracted devices in place of 424), shorter trim windows, and faults aimed at block testbenches. One extracted deck was timed before the trim bench moved to the extracted core.
+     - CI wall time and CPU minutes per testbench in the README
+   * - 14
+     - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.
+     - major
+     - No fault is aimed at model_agreement. The layout fault swaps two tap lines of the selector, which LVS sees.
+     - fault tap_lines_swapped in the selector's configuration (LVS). The circuit and logic faults are not built yet (pending, with the model and the logic bench).
+   * - 15
+     - Pre-trim sigma had little margin, and extraction redraws the samples. A ten-sample sigma of 28.0 mV is uncertain by about 23 %, and at a true 28 mV it passes 35 mV with a probability near 12 %.
+     - major
+     - The contributors are measured one by one with fixed-seed samples. The divider's share fell from 4.1 to 1.7 mV at the output with 1 um units. The comparator's share is set by its offset sigma.
+     - rows divider_ratio_sigma and comparator_offset_sigma, row pre_trim_valley_sigma on the extracted core
+   * - 16
+     - The divider's layout instruction contradicted its schematic. Identical units would fail LVS on 13 of 15 graded segments, and the speed-up capacitors listed VOUT first, which makes VOUT their top plate in extraction, while the comment put the bottom plate there.
+     - minor
+     - The layout script reads every resistor and capacitor from the netlist, so the graded segment lengths come from one table. The capacitors' top plates (first pin, TopMetal1) sit on the taps and their bottom plates on VOUT and VSS, as the layout draws them.
+     - divider configuration (DRC, LVS, extracted lag row)
+   * - 17
+     - The 500-instance model trim had no corner parameters from CI, so the make target would have had to simulate outside CI or type in numbers.
+     - minor
+     - The model bench prints its parameters at every corner, and the comparator and divider benches run fixed-seed samples.
+     - not built yet (pending: model)
+   * - 18
+     - The line testbench ran both supplies in one deck with alterparam and reset. In the second run the d_cosim controller's outputs stayed at zero, SEL was 0000, and the valley fell by about 115 mV, a false line figure.
+     - major
+     - The supply steps from 1.08 V to 1.32 V within one transient, with a window on each side. No deck runs d_cosim twice.
+     - row line_high_supply (2.95 to 3.05 V after the step, every corner), stretch row line_regulation
