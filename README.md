@@ -62,19 +62,25 @@ Every figure below comes from the schematic (the five blocks as hand-written SPI
 
 ## Running it
 
-You need the `signoff` command, which is the project's sign-off, together with ngspice 45, Verilator, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
+You need the `signoff` command, which is the project's sign-off, together with ngspice 45, Verilator, Yosys, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
 
-Run every bench through the sign-off (the main job):
+Build the logic and the layouts, then run every configuration through the sign-off (the main job):
 
-    make all && signoff run signoff/chargepump.toml
+    make all
+    signoff run signoff/chargepump.toml
+    signoff run signoff/comparator.toml
+    signoff run signoff/divider.toml
+    signoff run signoff/tap_selector.toml
 
-Pass the project's own tests (the valley finder and the trim bench's header):
+Pass the project's own tests (the valley finder, the closed-loop figures, the layout rule script, the EXTBlock step and the trim bench's header):
 
     make test
 
-The continuous integration script `.ci/run` builds the logic, runs `make test`, then `signoff run signoff/chargepump.toml` whole, and prints signoff/pending.
+The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending.
 
-`make logic` builds the controller's d_cosim library with ngspice's vlnggen script and Verilator into build/logic/. Every closed-loop deck loads it, so run it before `signoff sim` or `signoff run`.
+`make logic` builds the controller's d_cosim library with ngspice's vlnggen script and Verilator into build/logic/. Every closed-loop deck loads it, so run it before `signoff sim` or `signoff run`. `make layout` runs the Magic script of each drawn block (layout/) and writes its GDS into build/layout/, where the divider's GDS also gets the EXTBlock layer that Magic leaves out on rppd. The macro's configuration simulates the comparator, the divider and the tap selector from these layouts, extracted with capacitance only, so run it before any `signoff sim` too.
+
+Two sweeps are make targets whose results are committed and which CI does not run. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
 
 ## Simulation cost
 
@@ -86,7 +92,7 @@ The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests an
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V core supply |
+| VDD, VSS | supply | 1.2 V core supply. Inside the macro the pump, the driver and the comparator have straps of their own, which the supply ring joins; the efficiency testbench feeds them apart. |
 | CLK | input | 100 MHz clock |
 | VREF | input | 0.600 V reference |
 | EN | input | runs the regulator |
@@ -110,9 +116,11 @@ The search returns the smallest code whose threshold is at or above 3.000 V (15 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; chargepump.spice connects them |
+| layout/ | one Magic Tcl script for each drawn block (comparator, divider, tap selector) |
+| sweeps/ | the crossing configuration and its committed result table |
 | logic/ | trim controller and its d_cosim wrapper |
 | benches/ | ngspice decks, the shared harness and the trim bench template |
-| scripts/ | valley finder, the closed-loop bench figures, the trim bench and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
-| tests/ | tests of the project's own measurements |
+| scripts/ | valley finder, the closed-loop bench figures, the trim bench, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
+| tests/ | tests of the project's own measurements and scripts; tests/faults/ holds the planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet with its plots, the design review table, and one note for each design failure met (doc/failures/) |
