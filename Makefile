@@ -12,7 +12,7 @@ LOGIC_SOURCES := logic/trim_controller.sv logic/trim_controller_cosim.sv
 LOGIC_DIR := build/logic
 COSIM_LIBRARY := $(LOGIC_DIR)/trim_controller_cosim.so
 
-.PHONY: all logic layout layout-plots crossings clean test
+.PHONY: all logic layout layout-plots crossings sigma-study clean test
 
 all: logic layout
 
@@ -51,7 +51,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Plot the drawn blocks for the datasheet
 layout-plots: layout
-	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -0.5 71 42
+	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -0.5 78 46.5
 	python3 scripts/plot_layout.py build/layout/divider.gds doc/plots/layout_divider.png --size 900 760
 	python3 scripts/plot_layout.py build/layout/comparator.gds doc/plots/layout_comparator.png --size 800 1060
 
@@ -63,6 +63,12 @@ CROSSING_CORNERS := slow_cold,fast_low_supply,slow_mos_fast_passives,fast_mos_sl
 crossings: logic layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 	python3 scripts/crossings_table.py build/crossings/spec sweeps/crossings.rst --benches $(CROSSING_BENCHES)
+
+# Split the pre-trim sigma by device family
+# Not part of CI: the table is committed.
+sigma-study: logic layout
+	signoff sim signoff/chargepump.toml trim --corner typical --samples 0 -j 1 --out build/sigma-run
+	python3 scripts/sigma_study.py build/sigma-run/spec/trim/typical build/sigma sweeps/sigma_study.rst --jobs 3
 
 clean:
 	rm -rf $(LOGIC_DIR) build/layout

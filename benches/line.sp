@@ -7,10 +7,12 @@ Line regulation across the supply range at 20 uA
 * supplies stepped from 1.08 V to 1.32 V in 100 ns within the run
 * A second run after an ngspice reset left the d_cosim controller's outputs at
 * zero, so both supply levels are measured in one transient. The step kicks the
-* taps through the selector's gate overlap, and the valley takes about 1.5 us
-* to recover, so the high window starts 1.7 us after the step.
-VDDA vdda 0 PWL(0 1.08 0.9u 1.08 1.0u 1.32)
-VDDB vdd 0 PWL(0 1.08 0.9u 1.08 1.0u 1.32)
+* taps through the selector's gate overlap, the valley dips by about 140 mV, and
+* the tap string recovers with a time constant of about 0.6 us at slow_cold.
+* The high window therefore starts 2.2 us after the step, where about 4 mV of
+* the dip remains.
+VDDA vdda 0 PWL(0 1.08 0.6u 1.08 0.7u 1.32)
+VDDB vdd 0 PWL(0 1.08 0.6u 1.08 0.7u 1.32)
 XDUT vdda vdda vdda vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump
 
 * pins: enabled at 20 ns, fuses all zero

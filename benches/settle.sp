@@ -5,7 +5,7 @@ Settling from enable at 40 uA
 .include benches/include/supply.sp
 .include benches/include/controller.sp
 
-* pins: enabled at 20 ns, fuses all zero
+* pins: enabled at 200 ns, fuses all zero
 VEN ensource 0 PWL(0 0 200n 0 200.1n {vdd})
 VTEST testsource 0 0
 VRST rstsource 0 PWL(0 0 10n 0 10.1n {vdd})
@@ -22,7 +22,10 @@ ILOAD vdd loadref {iload}
 
 .control
 save v(vout) v(xdut.ck1)
-tran 0.1n 4.0u
+
+* The slowest corner settles about 1.3 us after enable, so the final level is
+* taken from 2.0 us on, past the relaxation of the divider's speed-up capacitors.
+tran 0.1n 2.6u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(vout) v(xdut.ck1)

@@ -19,8 +19,8 @@ VTRIM1 trimsource1 0 {trimbit1*vdd}
 VTRIM2 trimsource2 0 {trimbit2*vdd}
 VTRIM3 trimsource3 0 {trimbit3*vdd}
 
-* load, off in test mode, stepped to iload in the check
-ILOAD vdd loadref PWL(0 0 {loadstep} 0 {loadstep+1e-8} {iloadset})
+* load, off in test mode, a pulse of iload in the check
+ILOAD vdd loadref PWL(0 0 {loadon} 0 {loadon+1e-8} {iloadset} {loadoff} {iloadset} {loadoff+1e-8} 0)
 
 * tester: forced level through 100 Ohm with its pin capacitance
 VFORCE force 0 {vforce}

@@ -1,30 +1,37 @@
 * Tap selector
 
-* Each leaf is a NAND4 of the code literals and an inverter. The pass gate is a wide PMOS
-* beside a small NMOS, because at 0.6 V and slow_cold the NMOS hardly conducts.
+* The code is predecoded once, so each leaf needs only a NAND2 and an inverter,
+* because every extracted MOS costs CPU time in each macro transient.
+* At 0.6 V and slow_cold the pass NMOS hardly conducts, so the PMOS sets the
+* resistance and the NMOS is one small finger for the fast corners. Keep the
+* pass PMOS at two fingers of 14 um: the kit's PSP model loses drive above about
+* 14 um per finger (one 28 um finger gave 866 kOhm at code 15 at slow_cold).
 * IHP's MOS subcircuits compute as, ad, ps and pd from w and ng when they are zero.
 * The wire loads come from the extracted layout, because LVS refuses ideal capacitors.
-.subckt tap_leaf VDD VSS TK TAP A B C D
+.subckt tap_leaf VDD VSS TK TAP A B
 * decode
-XNA1 ENB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static decode, minimum size
-XNA2 ENB B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNA3 ENB C VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNA4 ENB D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNB1 ENB A S1 VSS sg13_lv_nmos w=0.5u l=0.13u ; four in series
-XNB2 S1 B S2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB3 S2 C S3 VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB4 S3 D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNA ENB A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static decode, minimum size
+XNB ENB B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSA ENB A S1 VSS sg13_lv_nmos w=0.5u l=0.13u ; two in series
+XSB S1 B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIP EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; drives only the 4 um pass NMOS
 XIN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * pass gate
-XTP TK ENB TAP VDD sg13_lv_pmos w=28u l=0.13u ng=2 ; about 4.1 kOhm at 0.58 V and slow_cold, two fingers to keep the extracted device count low
-XTN TK EN TAP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; helps at fast corners, adds little junction
+XTP TK ENB TAP VDD sg13_lv_pmos w=28u l=0.13u ng=2 ; about 4.2 kOhm at 0.58 V and slow_cold
+XTN TK EN TAP VSS sg13_lv_nmos w=4u l=0.13u ; one finger, helps only at fast corners
 .ends tap_leaf
+
+.subckt tap_predecode VDD VSS Y LOW HIGH
+XPH M HIGH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; two in series, four NAND2 inputs per line
+XPL Y LOW M VDD sg13_lv_pmos w=0.6u l=0.13u
+XNL Y LOW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNH Y HIGH VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends tap_predecode
 
 .subckt tap_selector VDD VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 TAP
 * complement the code
-XBP0 SB0 SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ; eight NAND4 inputs per line
+XBP0 SB0 SEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ; two NOR2 inputs per line
 XBN0 SB0 SEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XBP1 SB1 SEL1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBN1 SB1 SEL1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -33,21 +40,31 @@ XBN2 SB2 SEL2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XBP3 SB3 SEL3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBN3 SB3 SEL3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
+* predecode SEL1 SEL0 into A0..A3 and SEL3 SEL2 into B0..B3
+XA0 VDD VSS A0 SEL0 SEL1 tap_predecode
+XA1 VDD VSS A1 SB0 SEL1 tap_predecode
+XA2 VDD VSS A2 SEL0 SB1 tap_predecode
+XA3 VDD VSS A3 SB0 SB1 tap_predecode
+XB0 VDD VSS B0 SEL2 SEL3 tap_predecode
+XB1 VDD VSS B1 SB2 SEL3 tap_predecode
+XB2 VDD VSS B2 SEL2 SB3 tap_predecode
+XB3 VDD VSS B3 SB2 SB3 tap_predecode
+
 * one leaf per tap, code k selects Tk
-XL0 VDD VSS T0 TAP SB0 SB1 SB2 SB3 tap_leaf
-XL1 VDD VSS T1 TAP SEL0 SB1 SB2 SB3 tap_leaf
-XL2 VDD VSS T2 TAP SB0 SEL1 SB2 SB3 tap_leaf
-XL3 VDD VSS T3 TAP SEL0 SEL1 SB2 SB3 tap_leaf
-XL4 VDD VSS T4 TAP SB0 SB1 SEL2 SB3 tap_leaf
-XL5 VDD VSS T5 TAP SEL0 SB1 SEL2 SB3 tap_leaf
-XL6 VDD VSS T6 TAP SB0 SEL1 SEL2 SB3 tap_leaf
-XL7 VDD VSS T7 TAP SEL0 SEL1 SEL2 SB3 tap_leaf
-XL8 VDD VSS T8 TAP SB0 SB1 SB2 SEL3 tap_leaf
-XL9 VDD VSS T9 TAP SEL0 SB1 SB2 SEL3 tap_leaf
-XL10 VDD VSS T10 TAP SB0 SEL1 SB2 SEL3 tap_leaf
-XL11 VDD VSS T11 TAP SEL0 SEL1 SB2 SEL3 tap_leaf
-XL12 VDD VSS T12 TAP SB0 SB1 SEL2 SEL3 tap_leaf
-XL13 VDD VSS T13 TAP SEL0 SB1 SEL2 SEL3 tap_leaf
-XL14 VDD VSS T14 TAP SB0 SEL1 SEL2 SEL3 tap_leaf
-XL15 VDD VSS T15 TAP SEL0 SEL1 SEL2 SEL3 tap_leaf
+XL0 VDD VSS T0 TAP A0 B0 tap_leaf
+XL1 VDD VSS T1 TAP A1 B0 tap_leaf
+XL2 VDD VSS T2 TAP A2 B0 tap_leaf
+XL3 VDD VSS T3 TAP A3 B0 tap_leaf
+XL4 VDD VSS T4 TAP A0 B1 tap_leaf
+XL5 VDD VSS T5 TAP A1 B1 tap_leaf
+XL6 VDD VSS T6 TAP A2 B1 tap_leaf
+XL7 VDD VSS T7 TAP A3 B1 tap_leaf
+XL8 VDD VSS T8 TAP A0 B2 tap_leaf
+XL9 VDD VSS T9 TAP A1 B2 tap_leaf
+XL10 VDD VSS T10 TAP A2 B2 tap_leaf
+XL11 VDD VSS T11 TAP A3 B2 tap_leaf
+XL12 VDD VSS T12 TAP A0 B3 tap_leaf
+XL13 VDD VSS T13 TAP A1 B3 tap_leaf
+XL14 VDD VSS T14 TAP A2 B3 tap_leaf
+XL15 VDD VSS T15 TAP A3 B3 tap_leaf
 .ends tap_selector

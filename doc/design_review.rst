@@ -90,7 +90,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
    * - 13
      - The CI budget could not close as planned. The first whole run used 347 CPU minutes (44 minutes on 8 cores), 223 of them in the trim testbench, which simulates 100 us at about 2.2 CPU minutes per us, and the model bench, the drawn-block configurations, the comparator samples, the flow and four faults add 60 to 80 more.
      - major
-     - A whole-run budget of 200 CPU minutes. KLU in every simulation, a divider of 71 rppd in place of 305, a selector whose pass PMOS is drawn with two fingers (232 extracted devices in place of 424), shorter trim windows, and faults aimed at block testbenches. One extracted deck was timed before the trim bench moved to the extracted core.
+     - A whole-run budget of 200 CPU minutes. KLU in every simulation, a divider of 71 rppd in place of 305, a predecoded selector with one NAND2 and inverter a leaf (184 extracted MOS in place of 232, and 424 before its pass PMOS was drawn in two fingers), no kit buffers on the bench pins that reach only the controller, a trim search simulated once for each sample and shared by the three corners, a check that runs loaded first (1.6 us in place of 2.2 us), shorter settle and untrimmed runs, and faults aimed at block testbenches. One extracted deck was timed before the trim bench moved to the extracted core.
      - CI wall time and CPU minutes per testbench in the README
    * - 14
      - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.

@@ -5,21 +5,28 @@ cellname create tap_selector
 
 # Grid
 # All coordinates are in um on the 5 nm grid. Rows from the bottom: VSS rail,
-# NMOS row, code lines, PMOS row, VDD rail, pass PMOS row with TAP over it,
-# tap lines T0..T15.
-set leaf_pitch 9.8
-set first_leaf 11.0
+# NMOS row, code and predecode lines, PMOS row, VDD rail, pass PMOS row with
+# TAP over it, tap lines T0..T15. Columns from the left: code inverters,
+# predecode NOR2 gates, leaves. The leaves are spread so that the tap lines
+# keep the 167.8 um length of the first drawing and most of its load (59 fF
+# against 66 fF extracted), because the divider's speed-up capacitors were
+# trimmed against that load.
 set code_pitch 2.6
+set first_nor 12.3
+set nor_pitch 3.1
+set first_leaf 35.8
+set leaf_pitch 8.25
 set line_pitch 0.6
 set y_vss 0.0
 set y_nmos 2.7
 set y_code 5.6
-set y_pmos 12.3
-set y_vdd 14.5
+set y_pmos 17.1
+set y_vdd 19.3
 set pass_fingers 2
 set pass_finger 14.0
 set pass_half [expr {$pass_finger / 2}]
-set y_pass [expr {16.2 + $pass_half}]
+set y_pass [expr {$y_vdd + 1.7 + $pass_half}]
+set y_pass_n 3.1
 set y_taps [expr {$y_pass + $pass_half + 2.0}]
 set width [expr {$first_leaf + 16 * $leaf_pitch}]
 set y_tap [expr {$y_pass - 0.4}]
@@ -87,16 +94,37 @@ proc stub {x y1 y2} {
     rect m1 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
+# Join two gates of a two-finger gate to their lines
+# The finger at x + 0.255 takes the line named first.
+proc gate_pair {x y_nmos_pad y_pmos_pad first second} {
+    global y_code line_pitch
+    foreach dx {0.255 -0.255} line [list $first $second] {
+        set y_low [gate_via [expr {$x + $dx}] $y_nmos_pad 1]
+        set y_high [gate_via [expr {$x + $dx}] $y_pmos_pad -1]
+        vline m2 [expr {$x + $dx}] [expr {$y_low - 0.15}] [expr {$y_high + 0.15}]
+        via via2 [expr {$x + $dx}] [expr {$y_code + $line * $line_pitch}]
+    }
+}
+
 # Devices
-# w is per finger: the pass PMOS is 2 x 14 um and the pass NMOS 2 x 2 um. The
-# extracted netlist holds one device for each finger, and the macro's CPU time
-# goes with the device count, so the pass PMOS has two long fingers.
+# w is per finger, and the extracted netlist holds one device for each finger.
+# The pass PMOS is two fingers of 14 um with TAP on the middle strip, because
+# the kit's model loses drive on wider fingers. The pass NMOS is one finger of
+# 4 um, which keeps its junction load on TAP and the tap lines small.
 # Small devices get no source, drain or gate vias from the generator, because
 # their Metal2 pads break M2.b and M2.d, and one gate row only, so their gates
-# face the code lines. set_y_to_guard keeps the tie ring clear of the pads.
-set nand_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.3 l 0.13 nf 4 guard 1 \
+# face the lines. set_y_to_guard keeps the tie ring clear of the pads.
+set code_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 guard 1 \
     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
-set nand_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 4 guard 1 \
+set code_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 \
+    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
+set nor_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 2 guard 1 \
+    topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
+set nor_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 2 guard 1 \
+    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
+set nand_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.3 l 0.13 nf 2 guard 1 \
+    topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
+set nand_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 2 guard 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
 set inv_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 guard 1 \
     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
@@ -104,12 +132,8 @@ set inv_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 guard 
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
 set pass_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pass_finger l 0.13 nf $pass_fingers guard 1 \
     topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
-set pass_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 guard 1 \
+set pass_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 0.13 nf 1 guard 1 \
     topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
-set code_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 guard 1 \
-    topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
-set code_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 \
-    topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
 
 load tap_selector
 edit
@@ -119,11 +143,17 @@ proc place {cell x y} {
 }
 
 # Rails, well and lines
+# Lines 0 to 7 carry the code and end at the leaves, lines 8 to 15 carry the
+# predecoded A0..A3 and B0..B3 and start at the NOR2 gates.
 hline m1 0 $width [expr {$y_vss + 0.14}] 0.14
 hline m1 0 $width [expr {$y_vdd + 0.14}] 0.14
-rect nwell 0 [expr {$y_pmos - 2.235}] $width [expr {$y_pass + $pass_half + 1.435}]
+rect nwell 0 [expr {$y_pmos - 2.235}] $width [expr {$y_vdd + 0.5}]
+rect nwell $first_leaf [expr {$y_pmos - 2.235}] $width [expr {$y_pass + $pass_half + 1.435}]
 for {set j 0} {$j < 8} {incr j} {
-    hline m3 0 $width [expr {$y_code + $j * $line_pitch}] 0.15
+    hline m3 0 [expr {$first_leaf - 0.3}] [expr {$y_code + $j * $line_pitch}] 0.15
+}
+for {set j 8} {$j < 16} {incr j} {
+    hline m3 [expr {$first_nor - 1.0}] $width [expr {$y_code + $j * $line_pitch}] 0.15
 }
 hline m3 0 $width $y_tap 0.15
 for {set j 0} {$j < 16} {incr j} {
@@ -159,58 +189,85 @@ for {set i 0} {$i < 4} {incr i} {
     via via2 $x_out [expr {$y_code + (2 * $i + 1) * $line_pitch}]
 }
 
+# Predecoders
+# NOR2 number n drives line 8 + n. Gates 0 to 3 decode SEL1 SEL0 into A0..A3,
+# gates 4 to 7 decode SEL3 SEL2 into B0..B3. A NOR2 is high when both its
+# inputs are low, so a literal that must be 1 takes the complement line.
+# The PMOS pair is in series from VDD at the left strip to the output at the
+# right, the NMOS pair in parallel with the output on the middle strip.
+for {set n 0} {$n < 8} {incr n} {
+    set x [expr {$first_nor + $n * $nor_pitch}]
+    set x_out [expr {$x + 1.45}]
+    set low_bit [expr {2 * ($n / 4)}]
+    set value [expr {$n % 4}]
+    set low_line [expr {2 * $low_bit + ($value & 1)}]
+    set high_line [expr {2 * ($low_bit + 1) + (($value >> 1) & 1)}]
+
+    place $nor_n $x $y_nmos
+    place $nor_p $x $y_pmos
+    stub $x [expr {$y_nmos - 1.455}] [expr {$y_vss + 0.14}]
+    stub $x [expr {$y_pmos + 1.605}] [expr {$y_vdd + 0.14}]
+
+    # Tie the sources to the rings
+    foreach dx {-0.51 0.51} {
+        strip [expr {$x + $dx}] [expr {$y_nmos - 0.175}] [expr {$y_nmos - 1.4}]
+    }
+    strip [expr {$x - 0.51}] [expr {$y_pmos + 0.325}] [expr {$y_pmos + 1.55}]
+
+    gate_pair $x [expr {$y_nmos + 0.275}] [expr {$y_pmos - 0.425}] $low_line $high_line
+
+    # Take the output to its line
+    set y_low [drain_via $x [expr {$y_nmos - 0.175}] -1]
+    set y_high [drain_via [expr {$x + 0.51}] [expr {$y_pmos + 0.325}] 1]
+    hline m2 [expr {$x - 0.15}] [expr {$x_out + 0.1}] $y_low
+    hline m2 [expr {$x + 0.36}] [expr {$x_out + 0.1}] $y_high
+    vline m2 $x_out [expr {$y_low - 0.1}] [expr {$y_high + 0.1}]
+    via via2 $x_out [expr {$y_code + (8 + $n) * $line_pitch}]
+}
+
 # Leaves
-# Each leaf is a NAND4 of the code literals, an inverter and the pass gate.
-# The NAND gates run D, C, B, A from the left, so the series NMOS stack has VSS
-# at its left end and ENB at its right end.
+# Each leaf is a NAND2 of one A line and one B line, an inverter and the
+# transmission gate. The NAND2 pull-ups are in parallel with ENB on the middle
+# strip, the series NMOS pair runs from VSS at the left strip to ENB at the
+# right. The pass NMOS sits in the NMOS row with its ring on the VSS rail.
 for {set leaf 0} {$leaf < 16} {incr leaf} {
     set x0 [expr {$first_leaf + $leaf * $leaf_pitch}]
-    set x_nand [expr {$x0 + 1.8}]
-    set x_enb [expr {$x0 + 3.85}]
-    set x_inv [expr {$x0 + 5.2}]
-    set x_en [expr {$x0 + 6.45}]
-    set x_pn [expr {$x0 + 8.0}]
-    set x_tk [expr {$x_pn + 0.51}]
-    set x_pp [expr {$x0 + 4.8}]
+    set x_nand [expr {$x0 + 1.5}]
+    set x_enb [expr {$x0 + 2.95}]
+    set x_pp [expr {$x0 + 1.6}]
+    set x_inv [expr {$x0 + 4.3}]
+    set x_en [expr {$x0 + 5.55}]
+    set x_pn [expr {$x0 + 6.55}]
 
     place $nand_n $x_nand $y_nmos
     place $nand_p $x_nand $y_pmos
     place $inv_n $x_inv $y_nmos
     place $inv_p $x_inv $y_pmos
-    place $pass_n $x_pn $y_nmos
     place $pass_p $x_pp $y_pass
+    place $pass_n $x_pn $y_pass_n
 
     # Tie the rings to the rails
     stub $x_nand [expr {$y_nmos - 1.555}] [expr {$y_vss + 0.14}]
     stub $x_inv [expr {$y_nmos - 1.455}] [expr {$y_vss + 0.14}]
-    stub $x_pn [expr {$y_nmos - 2.005}] [expr {$y_vss + 0.14}]
     stub $x_nand [expr {$y_pmos + 1.455}] [expr {$y_vdd + 0.14}]
     stub $x_inv [expr {$y_pmos + 1.605}] [expr {$y_vdd + 0.14}]
     stub $x_pp [expr {$y_pass - $pass_half - 1.005}] [expr {$y_vdd + 0.14}]
 
-    # Decode the code literals
-    # Bit i of the leaf number picks SELi (line 2i) or SBi (line 2i+1).
-    for {set i 0} {$i < 4} {incr i} {
-        set x [expr {$x_nand + 0.765 - 0.51 * $i}]
-        set y_low [gate_via $x [expr {$y_nmos + 0.375}] 1]
-        set y_high [gate_via $x [expr {$y_pmos - 0.275}] -1]
-        vline m2 $x [expr {$y_low - 0.15}] [expr {$y_high + 0.15}]
-        set line [expr {2 * $i + (($leaf >> $i) & 1 ? 0 : 1)}]
-        via via2 $x [expr {$y_code + $line * $line_pitch}]
-    }
-
-    # Tie the NAND sources to the rings
-    strip [expr {$x_nand - 1.02}] [expr {$y_nmos - 0.275}] [expr {$y_nmos - 1.5}]
-    foreach dx {-1.02 0 1.02} {
+    # Tie the NAND2 sources to the rings
+    strip [expr {$x_nand - 0.51}] [expr {$y_nmos - 0.275}] [expr {$y_nmos - 1.5}]
+    foreach dx {-0.51 0.51} {
         strip [expr {$x_nand + $dx}] [expr {$y_pmos + 0.175}] [expr {$y_pmos + 1.4}]
     }
 
+    # Decode one A line and one B line
+    gate_pair $x_nand [expr {$y_nmos + 0.375}] [expr {$y_pmos - 0.275}] \
+        [expr {8 + ($leaf & 3)}] [expr {12 + ($leaf >> 2)}]
+
     # Collect ENB
-    set y_low [drain_via [expr {$x_nand + 1.02}] [expr {$y_nmos - 0.275}] -1]
-    hline m2 [expr {$x_nand + 0.87}] [expr {$x_enb + 0.1}] $y_low
-    drain_via [expr {$x_nand - 0.51}] [expr {$y_pmos + 0.175}] 1
-    set y_high [drain_via [expr {$x_nand + 0.51}] [expr {$y_pmos + 0.175}] 1]
-    hline m2 [expr {$x_nand - 0.66}] [expr {$x_enb + 0.1}] $y_high
+    set y_low [drain_via [expr {$x_nand + 0.51}] [expr {$y_nmos - 0.275}] -1]
+    hline m2 [expr {$x_nand + 0.36}] [expr {$x_enb + 0.1}] $y_low
+    set y_high [drain_via $x_nand [expr {$y_pmos + 0.175}] 1]
+    hline m2 [expr {$x_nand - 0.15}] [expr {$x_enb + 0.1}] $y_high
     vline m2 $x_enb [expr {$y_low - 0.1}] [expr {$y_pass - $pass_half}]
 
     # Drive ENB into the inverter gates
@@ -227,13 +284,12 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     hline m2 [expr {$x_inv + 0.105}] [expr {$x_en + 0.1}] $y_low
     hline m2 [expr {$x_inv + 0.105}] [expr {$x_en + 0.1}] $y_high
     vline m2 $x_en [expr {$y_low - 0.1}] [expr {$y_high + 0.1}]
-    hline m2 [expr {$x_en - 0.1}] [expr {$x_pn + 0.355}] [expr {$y_nmos + 1.125}]
-    rect m2 [expr {$x_pn - 0.355}] [expr {$y_nmos + 0.98}] [expr {$x_pn + 0.355}] [expr {$y_nmos + 1.27}]
+    hline m2 [expr {$x_en - 0.1}] [expr {$x_pn + 0.255}] [expr {$y_pass_n + 2.125}]
 
     # Join the pass PMOS gates to ENB
     set span [expr {0.51 * $pass_fingers / 2}]
-    rect m2 [expr {min($x_pp - $span + 0.155, $x_enb - 0.1)}] [expr {$y_pass - $pass_half - 0.27}] \
-        [expr {$x_pp + $span - 0.155}] [expr {$y_pass - $pass_half + 0.02}]
+    rect m2 [expr {$x_pp - $span + 0.155}] [expr {$y_pass - $pass_half - 0.27}] \
+        [expr {max($x_pp + $span - 0.155, $x_enb + 0.1)}] [expr {$y_pass - $pass_half + 0.02}]
 
     # Comb the pass PMOS: even strips to the tap, odd strips to TAP
     for {set s 0} {$s <= $pass_fingers} {incr s} {
@@ -241,31 +297,30 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
         if {$s % 2 == 0} {
             via via1 $x [expr {$y_pass + 0.6}]
         } else {
-            via via1 $x [expr {$y_pass - 0.4}]
-            via via2 $x [expr {$y_pass - 0.4}]
+            via via1 $x $y_tap
+            pad m2 $x $y_tap
+            via via2 $x $y_tap
         }
     }
-    hline m2 [expr {$x_pp - $span - 0.15}] [expr {$x_tk + 0.19}] [expr {$y_pass + 0.6}]
-    set reach [expr {max($span - 0.36, 0.19)}]
-    rect m2 [expr {$x_pp - $reach}] [expr {$y_tap - 0.19}] [expr {$x_pp + $reach}] [expr {$y_tap + 0.19}]
-    pad m2 $x_tk [expr {$y_pass + 0.6}]
-    via via2 $x_tk [expr {$y_pass + 0.6}]
-    pad m3 $x_tk [expr {$y_pass + 0.6}]
-    via via3 $x_tk [expr {$y_pass + 0.6}]
+    set x_tk [expr {$x_pp - $span}]
+    hline m2 [expr {$x_tk - 0.15}] [expr {$x_pp + $span + 0.15}] [expr {$y_pass + 0.6}]
+    stack $x_tk [expr {$y_pass + 0.6}]
 
-    # Comb the pass NMOS: outer strips to the tap, the middle one to TAP
-    via via1 [expr {$x_pn - 0.51}] [expr {$y_nmos - 0.7}]
-    hline m2 [expr {$x_pn - 0.66}] [expr {$x_tk + 0.19}] [expr {$y_nmos - 0.7}]
-    stack $x_tk [expr {$y_nmos - 0.7}]
-    stack $x_pn [expr {$y_nmos + 0.3}]
-    vline m4 $x_pn [expr {$y_nmos + 0.1}] [expr {$y_tap + 0.2}] 0.13
-    via via3 $x_pn $y_tap
+    # Take the pass NMOS up to TAP from its left strip
+    set x_left [expr {$x_pn - 0.255}]
+    stack $x_left [expr {$y_pass_n - 1.2}]
+    vline m4 $x_left [expr {$y_pass_n - 1.4}] [expr {$y_tap + 0.2}] 0.13
+    via via3 $x_left $y_tap
 
-    # Drop the tap node onto its own line
+    # Drop both tap strips onto the tap's own line
+    set x_right [expr {$x_pn + 0.255}]
+    stack $x_right [expr {$y_pass_n + 0.8}]
     set line $leaf
     set y_line [expr {$y_taps + $line * $line_pitch}]
-    vline m4 $x_tk [expr {$y_nmos - 0.9}] [expr {$y_line + 0.2}] 0.13
+    vline m4 $x_tk [expr {$y_pass + 0.4}] [expr {$y_line + 0.2}] 0.13
+    vline m4 $x_right [expr {$y_pass_n + 0.6}] [expr {$y_line + 0.2}] 0.13
     via via3 $x_tk $y_line
+    via via3 $x_right $y_line
 }
 
 # Ports, in the schematic's order

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Trim bench: code search at typical, closed-loop check at the corner."""
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -29,15 +31,24 @@ TYPICAL = [
 ]
 
 SEARCH = {"testlevel": 1, "enlevel": 0, "rforce": 100, "cpin": "100p", "vstart": "{vforce}",
-          "iloadset": 0, "loadstep": "1.4u"}
+          "iloadset": 0, "loadon": "1", "loadoff": "2"}
 LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
+
+# The check runs loaded first, because the loaded output settles from vstart within
+# a few skip cycles, while the no-load droop from vstart would take a whole cycle.
+# Eight loaded cycles fit in 0.3 us, and two no-load cycles at fast_hot (about
+# 0.42 us each) in the 1.15 us after the load is released. The tap string still
+# relaxes from its start state with a time constant of about 0.5 us, so the
+# loaded valleys read up to 8 mV lower than after 2 us, which errs on the safe side.
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
-         "iloadset": LOAD, "loadstep": "1.4u"}
-UNTRIMMED = dict(CHECK, vstart=3.0, loadstep="10n")
-STOP = {"search": "0.8u", "check": "2.2u", "untrimmed": "1.0u"}
-NO_LOAD = (0.05e-6, 1.4e-6)
-LOADED = (1.6e-6, 2.2e-6)
-UNTRIMMED_LOADED = (0.3e-6, 1.0e-6)
+         "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u"}
+LOADED = (0.15e-6, 0.45e-6)
+NO_LOAD = (0.45e-6, 1.6e-6)
+
+# The untrimmed valleys repeat in a pattern of about 0.5 us, so the window spans one.
+UNTRIMMED = dict(CHECK, vstart=3.0, loadoff="1")
+UNTRIMMED_LOADED = (0.25e-6, 0.75e-6)
+STOP = {"search": "0.8u", "check": "1.6u", "untrimmed": "0.75u"}
 MARKER = "v(xdut.ck1)"
 
 
@@ -104,6 +115,55 @@ def simulate(folder, name, deck):
     return result.stdout
 
 
+def cache_folder(folder):
+    """search_cache beside the corners, under the run's trim folder, or None."""
+    path = os.path.abspath(folder)
+    while path != os.path.dirname(path):
+        if os.path.basename(path) == "trim":
+            return os.path.join(path, "search_cache")
+        path = os.path.dirname(path)
+    return None
+
+
+def deck_key(folder, deck):
+    """Hash of what the search simulates: its deck without comments, and every file it reads."""
+    with open(deck) as handle:
+        text = handle.read().replace(os.path.abspath(folder), "@FOLDER@")
+    lines = [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    digest = hashlib.sha256("\n".join(lines).encode())
+    read = re.findall(r"(?m)^\.include\s+(\S+)", text) + re.findall(r'simulation="([^"]+)"', text)
+    for path in read:
+        with open(path, "rb") as handle:
+            digest.update(path.encode() + b"\0" + handle.read())
+    return digest.hexdigest()
+
+
+def search(folder, deck):
+    """Search output, taken from an earlier corner's identical deck where one ran."""
+    cache = cache_folder(folder)
+    if cache is None:
+        return simulate(folder, "search", deck)
+    os.makedirs(cache, exist_ok=True)
+    key = deck_key(folder, deck)
+    stored = os.path.join(cache, f"{key}.out")
+    with open(os.path.join(cache, f"{key}.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(stored):
+            with open(stored) as handle:
+                source, _, output = handle.read().partition("\n")
+            if not os.path.isdir(source) or "code_bit0" not in output:
+                raise TrimError(f"garbled search cache entry {stored}")
+            print(f"trim: search taken from {source}", file=sys.stderr)
+            with open(os.path.join(folder, "search.log"), "w") as handle:
+                handle.write(f"not simulated here: the same deck ran in {source}\n")
+            return output
+        output = simulate(folder, "search", deck)
+        with open(stored + ".part", "w") as handle:
+            handle.write(os.path.abspath(folder) + "\n" + output)
+        os.replace(stored + ".part", stored)
+        return output
+
+
 def read_code(output):
     found = dict(re.findall(r"(?m)^(code_bit\d|done_level)\s*=\s*(\S+)", output))
     needed = [f"code_bit{bit}" for bit in range(4)] + ["done_level"]
@@ -127,7 +187,7 @@ def main():
 
     # search the code in test mode at typical
     deck = write_deck(folder, "search", typical, SEARCH, 0)
-    code = read_code(simulate(folder, "search", deck))
+    code = read_code(search(folder, deck))
     print(f"trim: code {code} found", file=sys.stderr)
 
     # check the fused code at the corner

@@ -25,17 +25,15 @@ ALOGIC [dclk drst_n dtest ddecide dtrim3 dtrim2 dtrim1 dtrim0]
 + [dsel3 dsel2 dsel1 dsel0 dcode3 dcode2 dcode1 dcode0 ddone] trim_controller_logic
 
 * outputs
+* Only SEL drives the analog, through kit buffers. CODE and DONE are merely
+* observed, so they come straight from the bridge, which saves 20 MOS in every
+* closed-loop run.
 AOUT [dsel3 dsel2 dsel1 dsel0 dcode3 dcode2 dcode1 dcode0 ddone]
-+ [asel3 asel2 asel1 asel0 acode3 acode2 acode1 acode0 adone] trim_controller_out
++ [asel3 asel2 asel1 asel0 CODE3 CODE2 CODE1 CODE0 DONE] trim_controller_out
 XSEL0 SEL0 asel0 VDD VSS sg13g2_buf_1
 XSEL1 SEL1 asel1 VDD VSS sg13g2_buf_1
 XSEL2 SEL2 asel2 VDD VSS sg13g2_buf_1
 XSEL3 SEL3 asel3 VDD VSS sg13g2_buf_1
-XCODE0 CODE0 acode0 VDD VSS sg13g2_buf_1
-XCODE1 CODE1 acode1 VDD VSS sg13g2_buf_1
-XCODE2 CODE2 acode2 VDD VSS sg13g2_buf_1
-XCODE3 CODE3 acode3 VDD VSS sg13g2_buf_1
-XDONE DONE adone VDD VSS sg13g2_buf_1
 
 * estimated wire loads, pins about 3 fF of gate and short wire, outputs
 * about 60 um of Metal2 to the selector or the pin

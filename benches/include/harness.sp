@@ -15,11 +15,14 @@ CREF vref 0 1p
 * control pins through kit buffers
 XENBUF en ensource vdd 0 sg13g2_buf_1
 XTESTBUF test testsource vdd 0 sg13g2_buf_1
-XRSTBUF rst_n rstsource vdd 0 sg13g2_buf_1
-XTRIM0 trim0 trimsource0 vdd 0 sg13g2_buf_1
-XTRIM1 trim1 trimsource1 vdd 0 sg13g2_buf_1
-XTRIM2 trim2 trimsource2 vdd 0 sg13g2_buf_1
-XTRIM3 trim3 trimsource3 vdd 0 sg13g2_buf_1
+
+* RST_N and TRIM reach only the controller's input bridges, so they are tied
+* straight to their sources to keep 20 MOS out of every closed-loop run.
+VRSTLINK rst_n rstsource 0
+VTRIMLINK0 trim0 trimsource0 0
+VTRIMLINK1 trim1 trimsource1 0
+VTRIMLINK2 trim2 trimsource2 0
+VTRIMLINK3 trim3 trimsource3 0
 
 * load: 30 pF of cap_cmim, four 70.7 um squares (1.5 fF/um2 typical)
 XCLOAD1 vout 0 cap_cmim w=70.7u l=70.7u

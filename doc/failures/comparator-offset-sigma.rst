@@ -14,3 +14,5 @@ Fix
 ---
 
 The input devices were doubled in width to 16 um (4 fingers of 4 um by 0.3 um, 4.8 um2 each). With the same 10 samples the sigma fell from 4.56 mV to 3.68 mV, each sample moving towards zero. The larger pair adds about 1.5 uA at typical on the schematic and makes the extracted comparator about 0.18 ns slower at slow_cold.
+
+On the drawn comparator, extracted with capacitance only, the row gives 2.76 mV over its 10 fixed-seed samples at typical, with offsets from -6.09 to +3.15 mV (`signoff sim signoff/chargepump.toml comparator --corner typical`, 11 runs in 476 s of CPU time). The extracted netlist renumbers the devices, so these are again a fresh set of samples. At the output the comparator's share of the pre-trim sigma is five times its input offset, about 14 mV.

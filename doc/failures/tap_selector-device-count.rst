@@ -1,0 +1,74 @@
+Selector devices took most of the macro's CPU time
+==================================================
+
+The whole-macro transient testbenches spend their CPU time in the MOS models
+(PSP103 through OSDI, about 6 us per device and Newton iteration), while
+resistors and capacitors cost little. The selector drawn with two-finger pass
+PMOS still extracted to 232 of the macro's 443 MOS: each of its 16 leaves held a
+NAND4 and an inverter to decode the code and a pass gate of a 28 um PMOS beside
+a 4 um NMOS, and every finger extracts as its own device. All of these gates are
+static in normal mode, yet each is evaluated at every iteration.
+
+The code is now predecoded once. Two 2-to-4 predecoders of NOR2 gates, fed by
+the code lines and their four inverters, drive eight one-hot lines (A0..A3 from
+SEL1 SEL0, B0..B3 from SEL3 SEL2). Each leaf is a NAND2 of one A line and one B
+line, an inverter and a transmission gate of a 28 um PMOS (two fingers of 14 um)
+beside a 4 um NMOS of one finger. The extracted selector holds 184 MOS: 40 in
+the inverters and predecoders and 9 in each leaf.
+
+A PMOS alone would have served, because the NMOS hardly conducts at 0.6 V at
+slow_cold (see "Pass gate NMOS does not conduct at 0.6 V when slow and cold"),
+so the PMOS width is set there in any case. The transmission gate is kept
+because the design in the specification (Specification, list of the five
+analog blocks) names an sg13_lv transmission-gate tap selector. Its NMOS is a
+single finger, because it only helps at the fast corners and every finger is
+one more device in each transient. A PMOS-only leaf of 6 MOS (136 in all) was
+drawn on the way and passed the selector's own configuration.
+
+The regulation testbench at typical (1.4 us, one thread) was run from the same
+deck with each extracted selector on the same machine, which other simulations
+shared. It took 184 s of CPU time with the NAND4 selector (232 MOS, run folder
+build/work/selector/cpu_old), 145 s with the PMOS-only selector (136 MOS,
+build/work/selector/cpu_new) and 148 s with this one (184 MOS,
+build/work/selector/cpu_tg). The valley was 2.9857 V with the two earlier
+selectors and 2.985678 V with this one, extracted in the macro's configuration
+(run folder build/work/selector/regulation_tg, from which the deck of cpu_tg was
+copied).
+
+A single 28 um finger would have saved one device per leaf, but the kit's PSP
+model loses drive above about 14 um per finger. With one 28 um finger the
+schematic showed 866 kOhm at code 15 at slow_cold and 15 wrong codes (run
+folder build/work/selector/sch_ng1_slow_cold). The pass PMOS therefore keeps
+two fingers of 14 um.
+
+Tap lag after the redesign
+--------------------------
+
+The first compact drawing took about 100 fF off TAP (extracted wire
+capacitance 77 fF against 175 fF) and halved the length of the tap lines. The
+divider's bottom capacitors were trimmed against the old load, so with
+PMOS-only leaves the tap led VOUT by 1.26 ns at typical and 1.22 ns at fast_hot
+(code 15, divider testbench on the macro with the extracted selector, run
+folders build/work/selector/v2_divider_typical and v2_divider_fast_hot).
+Spreading the leaves back to the old length of the tap lines moved the lag by
+only 0.07 ns. The PMOS-only selector needed a cap_cmim of about 80 fF from TAP
+to VSS to bring the lag within the limit.
+
+With the NMOS back, its junctions load TAP and the tap lines again, and the lag
+is met without that capacitor, so it was removed. The table gives the final
+figures from the macro's configuration with the extracted selector (run folders
+build/work/selector/tg_tap_selector_CORNER and nocap_divider_CORNER). The lag
+limit is +-1 ns and the resistance limit 5 kOhm. The lag is the worst of codes
+0, 8 and 15.
+
+========= ================ ============ ===========
+Corner    Resistance, kOhm Wrong codes  Lag, ns
+========= ================ ============ ===========
+typical   0.561            0            -0.708
+slow_cold 4.16             0            0.895
+fast_hot  0.230            0            0.690
+========= ================ ============ ===========
+
+Note that the margin at slow_cold is 0.105 ns, set by code 8. Before the
+redesign the same lag testbench gave 0.83 ns at slow_cold and 0.64 ns at
+fast_hot (build/work/selector/base_divider_slow_cold and base_divider_fast_hot).

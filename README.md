@@ -72,7 +72,7 @@ Build the logic and the layouts, then run every configuration through the sign-o
     signoff run signoff/divider.toml
     signoff run signoff/tap_selector.toml
 
-Pass the project's own tests (the valley finder, the closed-loop figures, the layout rule script, the EXTBlock step and the trim bench's header):
+Pass the project's own tests (the valley finder, the closed-loop figures, the layout rule script, the EXTBlock step, the trim bench's header and search cache, the crossing table and the sigma study):
 
     make test
 
@@ -80,13 +80,23 @@ The continuous integration script `.ci/run` builds the logic and the layouts, ru
 
 `make logic` builds the controller's d_cosim library with ngspice's vlnggen script and Verilator into build/logic/. Every closed-loop deck loads it, so run it before `signoff sim` or `signoff run`. `make layout` runs the Magic script of each drawn block (layout/) and writes its GDS into build/layout/, where the divider's GDS also gets the EXTBlock layer that Magic leaves out on rppd. The macro's configuration simulates the comparator, the divider and the tap selector from these layouts, extracted with capacitance only, so run it before any `signoff sim` too.
 
-Two sweeps are make targets whose results are committed and which CI does not run. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
+Three sweeps are make targets whose results are committed and which CI does not run. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make sigma-study` splits the pre-trim sigma by device family, with ten fixed seeds for each family, and writes sweeps/sigma_study.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
 
 ## Simulation cost
 
-A transient of the whole macro (five blocks as transistors, the controller in d_cosim) costs about 2.4 CPU minutes per simulated microsecond. This was measured on the regulation deck at typical (schematic, 1.4 us in 3 min 22 s of one ngspice thread on this machine). The first whole-macro deck, 100 ns of the cosim deck with reltol=1e-4 and the time-step tolerance that ngspice lowers by default when XSPICE devices are present, cost 6.3 CPU minutes per microsecond. Setting reltol=1e-3 and xtrtol=7 brought the same 100 ns to 1.9 CPU minutes per microsecond, and these options are used for every bench.
+The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and moved the mean valley by 1 to 2 mV, so the benches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept.
 
-The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the whole sign-off) took 42 minutes 42 seconds of wall time and 329 CPU minutes on this machine (8 cores). Its verdict was SIGNOFF OPEN, with every failed item on the pending list, and its results table equals the one above.
+The table gives the cost of the trim testbench at typical (one ngspice thread, extracted comparator, divider and tap selector, nominal sample) before and after the changes that close the CI budget. Both runs are `signoff sim signoff/chargepump.toml trim --corner typical --samples 0` on this machine while other simulations shared it, and the CPU times are the spans of each deck's files:
+
+| Deck | Before: simulated, CPU | Before: CPU min/us | After: simulated, CPU | After: CPU min/us |
+|---|---|---|---|---|
+| search (test mode) | 0.8 us, 103 s | 2.15 | 0.8 us, 80 s | 1.67 |
+| check at the corner | 2.2 us, 300 s | 2.27 | 1.6 us, 152 s | 1.58 |
+| untrimmed check | 1.0 us, 163 s | 2.72 | 0.75 us, 77 s | 1.71 |
+
+The cost per microsecond fell by about 28 % because the selector extracts to 184 MOS in place of 232 (predecoded, one NAND2 and one inverter a leaf) and the bench pins that reach only the controller (RST_N, TRIM, CODE, DONE) lost their kit buffers, 40 MOS in all. The simulated time fell because the check runs loaded first (eight loaded skip cycles, then two no-load cycles at fast_hot after the load is released), the untrimmed window spans one 0.5 us pattern of its valleys, and the search, which runs at typical in test mode whatever the corner, is simulated once for each sample and taken by the other two corners from the run's search cache when their deck is the same. The settle testbench stops at 2.6 us in place of 4.0 us.
+
+The whole CI run is measured at the end of this section.
 
 ## Pins
 
@@ -117,10 +127,10 @@ The search returns the smallest code whose threshold is at or above 3.000 V (15 
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; chargepump.spice connects them |
 | layout/ | one Magic Tcl script for each drawn block (comparator, divider, tap selector) |
-| sweeps/ | the crossing configuration and its committed result table |
+| sweeps/ | the crossing configuration and the committed result tables of the sweeps |
 | logic/ | trim controller and its d_cosim wrapper |
 | benches/ | ngspice decks, the shared harness and the trim bench template |
-| scripts/ | valley finder, the closed-loop bench figures, the trim bench, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
+| scripts/ | valley finder, the closed-loop bench figures, the trim bench and its search cache, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table, the sigma study by device family and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
 | tests/ | tests of the project's own measurements and scripts; tests/faults/ holds the planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet with its plots, the design review table, and one note for each design failure met (doc/failures/) |
