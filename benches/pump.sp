@@ -54,7 +54,9 @@ XSINK vout sinkref 0 0 sg13_hv_nmos w=2u l=2u
 save v(ck1) v(ck2) v(vdda) v(vout) v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.go) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.vb) i(vsense)
 
 * start up with no load
-tran 50p 2u
+* Near its open-circuit level the output still rises by about 35 mV after
+* 2 us at slow_cold, so the run lasts 3.5 us and voc is taken at its end.
+tran 50p 3.5u
 let worst = 0
 let pair = vecmax(abs(v(xpump.n1) - v(xpump.g1)))
 if pair gt worst
@@ -140,7 +142,7 @@ let pair = vecmax(abs(v(xpump.go) - v(xpump.n2)))
 if pair gt worst
   let worst = pair
 end
-meas tran voc avg v(vout) from=1.8u to=2u > /dev/null
+meas tran voc avg v(vout) from=3.3u to=3.5u > /dev/null
 
 * carry results across runs
 * Vectors live in the plot of their run, so each result is kept as a

@@ -22,19 +22,23 @@ CT2 N2 VSS 20f
 CT3 N3 VSS 20f
 
 * charge-transfer devices, bulk on the downstream node
-* CTM1 has only VDD of gate drive, so it is the wide one. The others get
-* about 2 x VDD, and their gate charge is pumped away every cycle, so they
-* are kept narrow.
+* CTM1 has only VDD of gate drive, so it is the wide one. CTM2 and CTM3
+* stay on backwards through the phase overlap and gap while their gate
+* inverters have only VDD to turn them off, so they are kept at 8 um. The
+* output resistance is held by the 20 um output CTM instead, whose gate the
+* bootstrapped rail lifts before the top node falls.
 XM1 N1 G1 VDD N1 sg13_hv_pmos w=48u l=0.45u ng=8
-XM2 N2 G2 N1 N2 sg13_hv_pmos w=10u l=0.45u ng=2
-XM3 N3 G3 N2 N3 sg13_hv_pmos w=10u l=0.45u ng=2
-XMO VOUT GO N3 VOUT sg13_hv_pmos w=10u l=0.45u ng=2
+XM2 N2 G2 N1 N2 sg13_hv_pmos w=8u l=0.45u ng=2
+XM3 N3 G3 N2 N3 sg13_hv_pmos w=8u l=0.45u ng=2
+XMO VOUT GO N3 VOUT sg13_hv_pmos w=20u l=0.45u ng=4
 
 * gate inverters, powered from the neighbouring pump nodes
-* The pull-up turns a CTM off and has to win against the pull-down while
-* both conduct during a clock edge, so it is four times wider.
+* The pull-up turns a CTM off and is four times wider than the pull-down.
+* A wider pull-up does not help at slow_cold, because in the phase gap and
+* overlap it has only VDD of drive. XN1 is wider because it turns the 48 um
+* CTM1 on, and its delay left N1 short of VDD.
 XP1 G1 CK2 N1 N1 sg13_hv_pmos w=6u l=0.45u
-XN1 G1 CK2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XN1 G1 CK2 VSS VSS sg13_hv_nmos w=4u l=0.45u
 XP2 G2 N1 N2 N2 sg13_hv_pmos w=6u l=0.45u
 XP3 G3 N2 N3 N3 sg13_hv_pmos w=6u l=0.45u
 XN3 G3 N2 N1 N1 sg13_hv_nmos w=1.5u l=0.45u
@@ -51,10 +55,11 @@ XN2 G2 N1 CK2 CK2 sg13_hv_nmos w=1.5u l=0.45u
 * Held at VOUT, the pull-up saw only VOUT - N3 (about 0.5 V at slow_cold)
 * and left the output CTM conducting backwards through the refill. VB is
 * refreshed from N3 while CK1 is high and lifted by CK2, so it sits about
-* VDD above N3 when the output CTM must be off.
+* VDD above VOUT when the output CTM must be off (measured at slow_cold). The refresh device is
+* 1 um because VB needs only the charge of the output inverter.
 XCB VB CK2 cap_cmim w=26u l=26u
 CBB CK2 VSS 20f
-XPB VB GO N3 VB sg13_hv_pmos w=2u l=0.45u
+XPB VB GO N3 VB sg13_hv_pmos w=1u l=0.45u
 
 * isolated p-wells for the lifted pull-downs
 * On the grounded substrate these would see up to 4 x VDD from drain to

@@ -101,7 +101,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - Pre-trim sigma had little margin, and extraction redraws the samples. A ten-sample sigma of 28.0 mV is uncertain by about 23 %, and at a true 28 mV it passes 35 mV with a probability near 12 %.
      - major
      - The contributors are measured one by one with fixed-seed samples. The divider's share fell from 4.1 to 1.7 mV at the output with 1 um units. The comparator's share is set by its offset sigma.
-     - rows divider_ratio_sigma and comparator_offset_sigma, row pre_trim_valley_sigma on the extracted core
+     - rows divider_ratio_sigma and comparator_offset_sigma, row pre_trim_valley_sigma on the extracted core, and the table Pre-trim valley sigma by device family of `make sigma-study` (lv MOS 22.6 mV, resistors 2.7 mV, hv MOS 1.2 mV, capacitors 0.04 mV, 22.8 mV in all)
    * - 16
      - The divider's layout instruction contradicted its schematic. Identical units would fail LVS on 13 of 15 graded segments, and the speed-up capacitors listed VOUT first, which makes VOUT their top plate in extraction, while the comment put the bottom plate there.
      - minor

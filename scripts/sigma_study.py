@@ -37,6 +37,7 @@ valley of the window that the trim bench uses, and sigma is the sample
 standard deviation over the seeds. Each study draws its own samples, because
 the kit's mismatch parameters are drawn in netlist order, so the families are
 independent draws and not parts of one sample. The hv MOS are the pump's.
+
 """
 
 
@@ -71,8 +72,16 @@ def run_one(top, header, family, seed):
     os.makedirs(folder, exist_ok=True)
     trim_bench.startup_file(folder)
     text = mismatch_header(header, family, seed)
+    # reuse a finished run of the same deck
+    previous = os.path.join(folder, "untrimmed.sp")
+    before = open(previous).read() if os.path.exists(previous) else None
     deck = trim_bench.write_deck(folder, "untrimmed", text, trim_bench.UNTRIMMED, 0)
-    trim_bench.simulate(folder, "untrimmed", deck)
+    with open(deck) as handle:
+        same = handle.read() == before
+    if same and os.path.exists(os.path.join(folder, "untrimmed.data")):
+        print(f"sigma_study: {family} seed {seed}: reusing the finished run", file=sys.stderr)
+    else:
+        trim_bench.simulate(folder, "untrimmed", deck)
     result = valley.window_valley(os.path.join(folder, "untrimmed.data"), *trim_bench.UNTRIMMED_LOADED,
                                   marker=trim_bench.MARKER, target=3.0)
     print(f"sigma_study: {family} seed {seed}: {1e3 * result['mean']:.3f} mV", file=sys.stderr)
