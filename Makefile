@@ -60,9 +60,13 @@ layout-plots: layout
 CROSSING_BENCHES := pump skip_driver comparator divider tap_selector
 CROSSING_CORNERS := slow_cold,fast_low_supply,slow_mos_fast_passives,fast_mos_slow_passives
 
+# A missed row still writes the table, which lists it, and then fails the target.
 crossings: logic layout
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
-	python3 scripts/crossings_table.py build/crossings/spec sweeps/crossings.rst --benches $(CROSSING_BENCHES)
+	status=0; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings || status=$$?; \
+	python3 scripts/crossings_table.py build/crossings/spec sweeps/crossings.rst --benches $(CROSSING_BENCHES) || exit 1; \
+	if [ $$status -ne 0 ]; then echo "crossings: rows missed or runs failed, see sweeps/crossings.rst"; fi; \
+	exit $$status
 
 # Split the pre-trim sigma by device family
 # Not part of CI: the table is committed.

@@ -45,9 +45,9 @@ driver_delay,slow_mos_fast_passives,0.7,ns,schematic
 """
 
 
-def run(table=TABLE, values=VALUES):
+def run(table=TABLE, values=VALUES, config=CONFIG):
     with tempfile.TemporaryDirectory() as directory:
-        for name, text in (("table.md", table), ("values.csv", values), ("config.toml", CONFIG)):
+        for name, text in (("table.md", table), ("values.csv", values), ("config.toml", config)):
             with open(os.path.join(directory, name), "w") as handle:
                 handle.write(text)
         output = os.path.join(directory, "crossings.rst")
@@ -80,6 +80,50 @@ class CrossingTable(unittest.TestCase):
         print("a value that is not a number fails")
         code, _ = run(values=VALUES.replace("0.8", "fast"))
         self.assertNotEqual(code, 0)
+
+    def test_shared_description(self):
+        print("two rows with one description keep their own limits, in both orders")
+        config = CONFIG + """
+[[spec]]
+name = "driver_low"
+about = "Shared"
+figure = "skip_driver.idd_ua"
+min = 65
+
+[[spec]]
+name = "driver_high"
+about = "Shared"
+figure = "skip_driver.idd_ua"
+max = 216
+"""
+        table = TABLE + ("| Shared | at least 65 | 70 | uA | slow_cold | 70 | 90 | met on the schematic |\n"
+                         "| Shared | at most 216 | 90 | uA | fast_low_supply | 70 | 90 | met on the schematic |\n")
+        values = VALUES + "driver_low,slow_cold,70,uA,schematic\ndriver_high,slow_cold,70,uA,schematic\n"
+        code, text = run(table=table, values=values, config=config)
+        self.assertEqual(code, 0)
+        low = text[text.index("   * - driver_low"):].splitlines()
+        high = text[text.index("   * - driver_high"):].splitlines()
+        self.assertEqual(low[1].strip(), "- at least 65 uA")
+        self.assertEqual(high[1].strip(), "- at most 216 uA")
+        swapped = config.replace('name = "driver_low"', 'name = "swap"').replace(
+            'name = "driver_high"', 'name = "driver_low"').replace('name = "swap"', 'name = "driver_high"')
+        code, text = run(table=table, values=values, config=swapped)
+        self.assertEqual(code, 0)
+        first = text[text.index("   * - driver_high"):].splitlines()
+        self.assertEqual(first[1].strip(), "- at least 65 uA")
+
+    def test_shared_description_short(self):
+        print("a description that the run's table holds fewer times than the configuration fails")
+        config = CONFIG + """
+[[spec]]
+name = "driver_again"
+about = "Delay from CLK falling to CK1 rising"
+figure = "skip_driver.delay_ns"
+min = 0
+"""
+        code, text = run(config=config)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(text, "")
 
 
 if __name__ == "__main__":
