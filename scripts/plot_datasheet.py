@@ -43,12 +43,16 @@ def main():
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     plots = [
-        ("regulation/typical_iload_2e-05/wave.data", "Regulation at 20 uA, typical, TRIM 0000 (schematic)",
-         "regulation_typical.png", 0.4, 1.4),
+        ("regulation/typical_iload_2e-05/wave.data",
+         "Regulation at 20 uA, typical, TRIM 0000 (extracted core)", "regulation_typical.png", 0.4, 1.4),
         ("settle/slow_cold_iload_4e-05_temp_-40_vdd_1.08/wave.data",
-         "Start-up from enable at 40 uA, slow_cold, 1.08 V, -40 C (schematic)", "settle_slow_cold.png", None, None),
-        ("load_step/fast_hot_iload_4e-05/wave.data", "Load step from 0 to 40 uA at 1.4 us, fast_hot (schematic)",
-         "load_step_fast_hot.png", None, None),
+         "Start-up from enable at 40 uA, slow_cold, 1.08 V, -40 C (extracted core)", "settle_slow_cold.png",
+         None, None),
+        ("load_step/fast_hot_iload_4e-05/wave.data",
+         "Load step from 0 to 40 uA at 1.4 us, fast_hot (extracted core)", "load_step_fast_hot.png", None, None),
+        ("trim/typical_iload_4e-05_sample_1/check.data",
+         "Trimmed check, 40 uA until 0.45 us, then no load, typical, sample 1 (extracted core)", "trim_check_typical.png",
+         None, None),
     ]
     for wave, title, name, start, stop in plots:
         path = os.path.join(args.run, wave)

@@ -21,44 +21,50 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 ## Results
 
-Every figure below comes from the schematic (the five blocks as hand-written SPICE with estimated wire loads, the controller in d_cosim), simulated with the kit's models. Nothing comes from an extracted layout yet, because the core is not drawn. The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` of this revision on this machine (44.6 minutes of wall time on 8 cores, 345 CPU minutes), with ten fixed-seed mismatch samples for the trim rows. Rows marked "not measured" have no bench yet and stand in signoff/pending, as does the project's own pump_open_circuit row.
+The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of this revision (`.ci/run` on a fresh clone, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells). Rows marked "not measured" have no testbench yet and stand in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -27.076 | mV | slow_cold iload=4e-05 sample 5 | -27.076 | 17.908 | met on the schematic |
-| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 28.041 | mV | typical iload=4e-05, sigma of 10 samples | 28.041 | 28.041 | met on the schematic |
-| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 105.55 | mV | slow_cold iload=4e-05 vdd=1.32 | 70.854 | 105.55 | met on the schematic |
-| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.237 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.8967 | 1.237 | met on the schematic |
-| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -30.013 | mV | slow_cold iload=4e-05 | -30.013 | -27.604 | met on the schematic |
-| Supply current with a 20 uA load | at most 300 | 175.89 | uA | typical iload=2e-05 | 175.89 | 175.89 | met on the schematic |
-| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.985 | V | typical iload=2e-05 | 2.985 | 2.985 | met on the schematic |
-| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9827 | V | slow_cold iload=2e-05 | 2.9827 | 2.9859 | met on the schematic |
-| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 14.132 | mV | typical | 14.132 | 14.132 | met on the schematic |
-| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 |  | mV |  |  |  | not measured |
-| Failed checks in the self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
-| Trim cases that the self-checking bench ran | at least 16 |  |  |  |  |  | not measured |
-| Trim controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and design-rule violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| Efficiency at 40 uA, typical corner | at least 45 | 39.417 | % | typical iload=4e-05 | 39.417 | 39.417 | missed on the schematic (stretch) |
-| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -117.23 | mV | slow_cold iload=2e-05 | -117.23 | -113.08 | missed on the schematic (stretch) |
-| Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.8423 | V | slow_cold | 3.8423 | 3.8423 | missed on the schematic |
-| Pump output resistance from two held output levels | at most 12 | 11.754 | kOhm | slow_cold | 11.754 | 11.754 | met on the schematic |
-| Pump current into 3.0 V | at least 65 | 82.374 | uA | slow_cold | 82.374 | 82.374 | met on the schematic |
-| Pump current into 3.0 V | at most 216 | 163.62 | uA | fast_hot | 163.62 | 163.62 | met on the schematic |
-| Output step per pump cycle on 27 pF | at most 80 | 60.601 | mV | fast_hot | 60.601 | 60.601 | met on the schematic |
-| Charge flowing back from VOUT per cycle, share of the forward charge | at most 5 | 1.9807 | % | slow_cold | 1.9807 | 1.9807 | met on the schematic |
-| Largest voltage between any two terminals of a pump device, bulk included, over start-up, no load and 40 uA | at most 3.3 | 2.7055 | V | fast_hot | 2.7055 | 2.7055 | met on the schematic |
-| Delay from CLK falling to CK1 rising | at most 2 | 0.8039 | ns | slow_cold | 0.3867 | 0.8039 | met on the schematic |
-| Worst 10 to 90% rise of CK1 and CK2 into the pump | at most 1.5 | 0.85945 | ns | slow_cold | 0.1324 | 0.85945 | met on the schematic |
-| Pump cycles missed or added against the captured decisions | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 1.2814 | ns | slow_cold | 0.81904 | 1.2814 | met on the schematic |
-| Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1389 | kOhm | slow_cold | 0.232 | 4.1389 | met on the schematic |
-| Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.6736 | ns | slow_cold | -0.4197 | 0.6736 | met on the schematic |
-| Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -39.297 | mV | slow_cold iload=4e-05 sample 7 | -39.297 | 13.06 | extracted core | met |
+| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 18.37 | mV | typical iload=4e-05, sigma of 10 samples | 18.37 | 18.37 | extracted core | met |
+| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 106.12 | mV | slow_cold iload=4e-05 vdd=1.32 | 74.385 | 106.12 | extracted core | met |
+| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.3371 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 1.0569 | 1.3371 | extracted core | met |
+| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -27.72 | mV | fast_hot iload=4e-05 | -27.72 | -20.541 | extracted core | met |
+| Supply current with a 20 uA load | at most 300 | 199.16 | uA | typical iload=2e-05 | 199.16 | 199.16 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9851 | V | typical iload=2e-05 | 2.9851 | 2.9851 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9794 | V | slow_cold iload=2e-05 | 2.9794 | 2.9851 | extracted core | met |
+| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 12.584 | mV | typical | 12.584 | 12.584 | extracted core | met |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 |  | mV |  |  |  | not built | not measured |
+| Failed checks in the self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not built | not measured |
+| Trim cases that the self-checking bench ran | at least 16 |  |  |  |  |  | not built | not measured |
+| Trim controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not built | not measured |
+| Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
+| Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
+| Routing and design-rule violations of the routed controller | at most 0 |  |  |  |  |  | not built | not measured |
+| Efficiency at 40 uA, typical corner | at least 45 | 36.996 | % | typical iload=4e-05 | 36.996 | 36.996 | extracted core | missed (stretch) |
+| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -11.294 | mV | slow_cold iload=2e-05 | -11.294 | -0.591 | extracted core | met (stretch) |
+| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9634 | V | slow_cold iload=2e-05 | 2.9634 | 2.9831 | extracted core | met |
+| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | 1.305 | mV | fast_hot iload=4e-05 | 1.305 | 1.305 | extracted core | met |
+| Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.9124 | V | slow_cold | 3.9124 | 3.9124 | schematic | met |
+| Pump output resistance from two held output levels | at most 12 | 11.65 | kOhm | slow_cold | 11.65 | 11.65 | schematic | met |
+| Pump current into 3.0 V | at least 65 | 88.191 | uA | slow_cold | 88.191 | 88.191 | schematic | met |
+| Pump current into 3.0 V | at most 216 | 168.91 | uA | fast_hot | 168.91 | 168.91 | schematic | met |
+| Output step per pump cycle on 27 pF | at most 80 | 62.56 | mV | fast_hot | 62.56 | 62.56 | schematic | met |
+| Charge flowing back from VOUT per cycle, share of the forward charge | at most 5 | 3.3469 | % | slow_cold | 3.3469 | 3.3469 | schematic | met |
+| Largest voltage between any two terminals of a pump device, bulk included, over start-up, no load and 40 uA | at most 3.3 | 2.8453 | V | fast_hot | 2.8453 | 2.8453 | schematic | met |
+| Delay from CLK falling to CK1 rising | at most 2 | 0.8085 | ns | slow_cold | 0.3806 | 0.8085 | schematic | met |
+| Worst 10 to 90% rise of CK1 and CK2 into the pump | at most 1.5 | 0.98322 | ns | slow_cold | 0.1126 | 0.98322 | schematic | met |
+| Pump cycles missed or added against the captured decisions | at most 0 | 0 |  | typical | 0 | 0 | schematic | met |
+| Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 2.3562 | ns | slow_cold | 1.3164 | 2.3562 | extracted block | met |
+| Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
+| Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 2.7617 | mV | typical, sigma of 10 samples | 2.7617 | 2.7617 | extracted block | met |
+| Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1599 | kOhm | slow_cold | 0.2295 | 4.1599 | extracted block | met |
+| Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
+| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.8952 | ns | slow_cold | -0.708 | 0.8952 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.6305 | mV | typical, sigma of 10 samples | 2.6305 | 2.6305 | extracted block | met |
+| Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | none | met |
+
+The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst). The pump misses its open-circuit row at fast_low_supply (3.854 V) and its output resistance row at slow_mos_fast_passives (13.84 kOhm), and the tap lag spreads from -0.944 to 1.070 ns over the crossings. These three stand in signoff/pending.
 
 ## Running it
 
@@ -96,7 +102,9 @@ The table gives the cost of the trim testbench at typical (one ngspice thread, e
 
 The cost per microsecond fell by about 28 % because the selector extracts to 184 MOS in place of 232 (predecoded, one NAND2 and one inverter a leaf) and the bench pins that reach only the controller (RST_N, TRIM, CODE, DONE) lost their kit buffers, 40 MOS in all. The simulated time fell because the check runs loaded first (eight loaded skip cycles, then two no-load cycles at fast_hot after the load is released), the untrimmed window spans one 0.5 us pattern of its valleys, and the search, which runs at typical in test mode whatever the corner, is simulated once for each sample and taken by the other two corners from the run's search cache when their deck is the same. The settle testbench stops at 2.6 us in place of 4.0 us.
 
-The whole CI run is measured at the end of this section.
+The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations) took 28 minutes 12 seconds of wall time and 211 CPU minutes (12,638 s of user time) on this machine (8 cores). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for the three drawn blocks. The two CI runs of the previous revision took 43 and 44 minutes, and the second used 347 CPU minutes by its run folders' spans. The spans of the run folders of the macro's configuration add up to 206 CPU minutes: trim 110 (30 runs), line 16, settle 15, load_step 12, divider 10, pump 9, comparator 8, ripple 8, regulation 6 and the rest under 4 each.
+
+The run is still 11 CPU minutes over the 200 of the budget, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
 
 ## Pins
 
