@@ -102,9 +102,9 @@ The table gives the cost of the trim testbench at typical (one ngspice thread, e
 
 The cost per microsecond fell by about 28 % because the selector extracts to 184 MOS in place of 232 (predecoded, one NAND2 and one inverter a leaf) and the bench pins that reach only the controller (RST_N, TRIM, CODE, DONE) lost their kit buffers, 40 MOS in all. The simulated time fell because the check runs loaded first (eight loaded skip cycles, then two no-load cycles at fast_hot after the load is released), the untrimmed window spans one 0.5 us pattern of its valleys, and the search, which runs at typical in test mode whatever the corner, is simulated once for each sample and taken by the other two corners from the run's search cache when their deck is the same. The settle testbench stops at 2.6 us in place of 4.0 us.
 
-The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations) took 28 minutes 12 seconds of wall time and 211 CPU minutes (12,638 s of user time) on this machine (8 cores). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for the three drawn blocks. The two CI runs of the previous revision took 43 and 44 minutes, and the second used 347 CPU minutes by its run folders' spans. The spans of the run folders of the macro's configuration add up to 206 CPU minutes: trim 110 (30 runs), line 16, settle 15, load_step 12, divider 10, pump 9, comparator 8, ripple 8, regulation 6 and the rest under 4 each.
+The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations) took 28 minutes 12 seconds of wall time and 211 CPU minutes (12,638 s of user time) on this machine (8 cores). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for the three drawn blocks. A second CI run of the same sources, with only these documents changed, gave the same table in 26 minutes 34 seconds and 200 CPU minutes (11,974 s of user time, run-folder spans 195 minutes). The two CI runs of the previous revision took 43 and 44 minutes, and the second used 347 CPU minutes by its run folders' spans. The spans of the run folders of the macro's configuration add up to 206 CPU minutes: trim 110 (30 runs), line 16, settle 15, load_step 12, divider 10, pump 9, comparator 8, ripple 8, regulation 6 and the rest under 4 each.
 
-The run is still 11 CPU minutes over the 200 of the budget, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
+The two runs are 0 and 11 CPU minutes over the 200 of the budget, so the run sits at its limit, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 100 to 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
 
 ## Pins
 
