@@ -2,6 +2,7 @@
 """Table of the block rows at the crossings of the specification's ranges."""
 
 import argparse
+import collections
 import csv
 import os
 import sys
@@ -121,7 +122,7 @@ def render(limits, values, order):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     lines.append("     - Status")
-    remaining = {about: list(lines) for about, lines in limits.items()}
+    remaining = {about: list(entries) for about, entries in limits.items()}
     for name, about in order:
         limit, unit, status = remaining[about].pop(0)
         measured = values.get(name, {})
@@ -147,8 +148,7 @@ def main(argv=None):
         limits = read_limits(os.path.join(args.spec, "table.md"))
         values = read_values(os.path.join(args.spec, "values.csv"))
         order = block_rows(args.config, args.benches)
-        for about in {about for _, about in order}:
-            wanted = sum(1 for _, other in order if other == about)
+        for about, wanted in collections.Counter(about for _, about in order).items():
             if len(limits.get(about, [])) < wanted:
                 raise TableError(f"row '{about}' is in the run's table {len(limits.get(about, []))} times, "
                                  f"the configuration has it {wanted} times")

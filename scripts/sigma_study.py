@@ -58,7 +58,7 @@ def mismatch_header(header, family, seed):
             line = f".lib {match.group(1)} {section}_mismatch"
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    text, count = re.subn(r"(?m)^(\.options?\s.*?)\bseed=\d+\s*", r"\1", text)
+    text = re.sub(r"(?m)^(\.options?\s.*?)\bseed=\d+\s*", r"\1", text)
     text, count = re.subn(r"(?m)^(\.options?)\s", rf"\1 seed={seed} ", text, count=1)
     if count != 1:
         raise StudyError("header has no .option line for the seed")
@@ -72,18 +72,20 @@ def run_one(top, header, family, seed):
     os.makedirs(folder, exist_ok=True)
     trim_bench.startup_file(folder)
     text = mismatch_header(header, family, seed)
-    # reuse a finished run of the same deck
-    previous = os.path.join(folder, "untrimmed.sp")
-    before = open(previous).read() if os.path.exists(previous) else None
+    # reuse a run of the same deck that finished without error
     deck = trim_bench.write_deck(folder, "untrimmed", text, trim_bench.UNTRIMMED, 0)
     with open(deck) as handle:
-        same = handle.read() == before
-    if same and os.path.exists(os.path.join(folder, "untrimmed.data")):
+        wanted = handle.read()
+    finished = os.path.join(folder, "untrimmed.finished")
+    if os.path.exists(finished) and open(finished).read() == wanted:
         print(f"sigma_study: {family} seed {seed}: reusing the finished run", file=sys.stderr)
     else:
+        if os.path.exists(finished):
+            os.remove(finished)
         trim_bench.simulate(folder, "untrimmed", deck)
-    result = valley.window_valley(os.path.join(folder, "untrimmed.data"), *trim_bench.UNTRIMMED_LOADED,
-                                  marker=trim_bench.MARKER, target=3.0)
+        with open(finished, "w") as handle:
+            handle.write(wanted)
+    result = trim_bench.untrimmed_valley(folder, 3.0)
     print(f"sigma_study: {family} seed {seed}: {1e3 * result['mean']:.3f} mV", file=sys.stderr)
     return result["mean"]
 

@@ -164,6 +164,12 @@ def search(folder, deck):
         return output
 
 
+def untrimmed_valley(folder, target):
+    """Loaded valleys of the untrimmed check in its window."""
+    return valley.window_valley(os.path.join(folder, "untrimmed.data"), *UNTRIMMED_LOADED,
+                                marker=MARKER, target=target)
+
+
 def read_code(output):
     found = dict(re.findall(r"(?m)^(code_bit\d|done_level)\s*=\s*(\S+)", output))
     needed = [f"code_bit{bit}" for bit in range(4)] + ["done_level"]
@@ -203,8 +209,7 @@ def main():
     if corner == "typical":
         deck = write_deck(folder, "untrimmed", header, UNTRIMMED, 0)
         simulate(folder, "untrimmed", deck)
-        loaded = valley.window_valley(os.path.join(folder, "untrimmed.data"), *UNTRIMMED_LOADED,
-                                      marker=MARKER, target=target)
+        loaded = untrimmed_valley(folder, target)
         print(f"pre_valley_mv = {1e3 * loaded['mean']:.3f}")
     return 0
 

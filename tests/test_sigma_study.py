@@ -2,12 +2,14 @@
 
 import os
 import sys
+import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import sigma_study  # noqa: E402
+import trim_bench  # noqa: E402
 
 
 def case(name):
@@ -73,6 +75,56 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(results["lv_mos"]["sigma"], 6.0, places=6)
         self.assertAlmostEqual(results["resistors"]["sigma"], 8.0, places=6)
         self.assertIn("root sum of squares of the families is 10.00 mV", sigma_study.table(results))
+
+
+class Reuse(unittest.TestCase):
+    def setUp(self):
+        self.top = tempfile.mkdtemp()
+        netlist = os.path.join(self.top, "cells.spice")
+        with open(netlist, "w") as handle:
+            handle.write("* cells\n")
+        self.environment = os.environ.get("SIGNOFF_NETLIST")
+        os.environ["SIGNOFF_NETLIST"] = netlist
+        self.runs = []
+        self.fail = False
+        self.saved = trim_bench.simulate, trim_bench.untrimmed_valley
+        trim_bench.simulate = self.fake_simulate
+        trim_bench.untrimmed_valley = lambda folder, target: {"mean": 2.97}
+
+    def tearDown(self):
+        trim_bench.simulate, trim_bench.untrimmed_valley = self.saved
+        if self.environment is None:
+            os.environ.pop("SIGNOFF_NETLIST")
+        else:
+            os.environ["SIGNOFF_NETLIST"] = self.environment
+
+    def fake_simulate(self, folder, name, deck):
+        # ngspice writes its waveform even when the run fails
+        self.runs.append(folder)
+        with open(os.path.join(folder, f"{name}.data"), "w") as handle:
+            handle.write("time v(vout)\n")
+        if self.fail:
+            raise trim_bench.TrimError("ngspice failed")
+        return ""
+
+    def test_finished_run_is_reused(self):
+        print("a finished run of the same deck is not simulated again")
+        header = case("header_typical.spice")
+        self.assertEqual(sigma_study.run_one(self.top, header, "lv_mos", 1), 2.97)
+        sigma_study.run_one(self.top, header, "lv_mos", 1)
+        self.assertEqual(len(self.runs), 1)
+        sigma_study.run_one(self.top, header, "lv_mos", 2)
+        self.assertEqual(len(self.runs), 2)
+
+    def test_failed_run_is_simulated_again(self):
+        print("a run that failed is simulated again")
+        header = case("header_typical.spice")
+        self.fail = True
+        with self.assertRaises(trim_bench.TrimError):
+            sigma_study.run_one(self.top, header, "resistors", 1)
+        self.fail = False
+        sigma_study.run_one(self.top, header, "resistors", 1)
+        self.assertEqual(len(self.runs), 2)
 
 
 if __name__ == "__main__":
