@@ -29,7 +29,7 @@ CPIN vout 0 100p
 .csparam forcelevel={vforce}
 
 .control
-save v(vout) v(decide) v(done) v(code0) v(code1) v(code2) v(code3)
+save v(vout) v(decide) v(done) v(code0) v(code1) v(code2) v(code3) v(sel0) v(sel1) v(sel2) v(sel3) v(xdut.tap)
 tran 0.1n 2.3u
 meas tran donetime WHEN v(done)=0.6 RISE=1 > /dev/null
 meas tran flip WHEN v(decide)=0.6 RISE=1 FROM=1.15u > /dev/null
@@ -40,5 +40,10 @@ let done_ns = 1e9 * donetime
 echo "flip_error_mv = $&error"
 echo "code = $&code"
 echo "done_ns = $&done_ns"
+
+* keep the search for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wave.data v(vout) v(decide) v(done) v(sel0) v(sel1) v(sel2) v(sel3) v(xdut.tap)
 .endc
 .end

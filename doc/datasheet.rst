@@ -5,6 +5,61 @@ The macro makes a regulated 3.00 V from the 1.08 to 1.32 V core supply of an IHP
 
 The comparator, the divider and the tap selector are drawn in Magic and simulated from their layouts, extracted with capacitance only (the extracted core). The pump and the skip_driver are hand-written SPICE with estimated wire loads and cap_cmim bottom-plate parasitics, and the controller runs in d_cosim. Every figure below was simulated in ngspice 45 with the kit's models, and each table names the run that made it and the netlist it ran on.
 
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - core supply of every block (the pump, the skip_driver and the comparator have straps of their own, joined by the macro's ring)
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - CLK
+     - input
+     - 100 MHz, CMOS levels, edges of 100 ps at the source
+     - pump, comparator and controller clock
+   * - VREF
+     - input
+     - 0.600 V, source impedance up to 10 kOhm with 1 pF
+     - comparator reference
+   * - EN
+     - input
+     - CMOS levels
+     - high enables regulation
+   * - TEST
+     - input
+     - CMOS levels
+     - high selects test mode and overrides EN
+   * - RST_N
+     - input
+     - CMOS levels, low for at least one CLK period
+     - asynchronous reset of the controller, low clears DONE and the search
+   * - TRIM[3:0]
+     - input
+     - CMOS levels, from the fuses
+     - fused code, all zero selects the centre tap
+   * - CODE[3:0]
+     - output
+     - CMOS levels, valid while DONE is high
+     - code for the fuses, found in test mode
+   * - DONE
+     - output
+     - CMOS levels
+     - high when the search has ended
+   * - VOUT
+     - output, and input in test mode
+     - 3.00 V, 0 to 40 uA, 30 pF of cap_cmim on the pin
+     - regulated output; the tester forces 3.000 V here in test mode
+
 Operating conditions
 --------------------
 
@@ -23,6 +78,46 @@ Operating conditions
      - 0.600 V through 10 kOhm and 1 pF
    * - Load
      - 30 pF of cap_cmim and 0 to 40 uA
+   * - Tester in test mode
+     - 3.000 V on VOUT through 100 Ohm, 100 pF at the pin, load idle
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - TEST
+     - Mode
+     - Behaviour
+   * - 1
+     - 0
+     - regulation
+     - The comparator samples TAP against VREF at every rising edge of CLK, and each "low" decision fires one pump cycle in the following clock period. SEL is TRIM XOR 1000.
+   * - 0
+     - 0
+     - disabled
+     - The comparator clock and the pump stop, and VOUT is left to the load and the divider.
+   * - either
+     - 1
+     - test
+     - The pump is idle whatever EN is. The controller's clock runs, and after RST_N rises the controller searches the code on the comparator's decisions against the forced VOUT.
+
+In regulation the output is a sawtooth. The valley (the lowest point of each skip cycle) is the regulated level, and the ripple is stated separately. The threshold of tap k is VREF divided by the tap's ratio, and one code step moves it by about 14.5 mV, with code 0 the lowest.
+
+Trim procedure
+--------------
+
+The trim cancels the divider's ratio error and the comparator's offset together, and it is run once on the tester at 27 C and typical supply.
+
+1. Hold the load idle, set TEST high and force 3.000 V on VOUT through at most 100 Ohm.
+2. Pulse RST_N low for at least one CLK period while CLK runs at 100 MHz.
+3. Wait for DONE to rise, 64 clock cycles after RST_N rises (about 0.64 us after the forced level has settled). The controller tests one bit every 16 cycles, MSB first.
+4. Read CODE[3:0] and fuse it into TRIM[3:0].
+5. Set TEST low and EN high. The part now regulates on the tap that the search found.
+
+The search returns the smallest code whose threshold is at or above the forced 3.000 V, and 15 when every threshold is below it, so the threshold of the result lies 0 to one code step above 3.000 V. CODE is the result XOR 1000, because all-zero fuses must select the centre tap. A new RST_N pulse starts a new search, and TEST falling ends the search and returns SEL to the fused code.
 
 Corners
 -------

@@ -2,7 +2,9 @@
 """Datasheet plots from the waveforms of a sign-off run."""
 
 import argparse
+import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -37,14 +39,99 @@ def output_plot(wave, title, path, start=None, stop=None):
     print(f"plot: wrote {path}")
 
 
+def regulation_plot(run, path):
+    """Untrimmed regulation at 20 uA at every corner, one panel each."""
+    corners = ["typical", "slow_cold", "fast_hot"]
+    figure, axes = plt.subplots(len(corners), 1, figsize=(7, 5), sharex=True)
+    for axis, corner in zip(axes, corners):
+        table = valley.read_table(os.path.join(run, f"regulation/{corner}_iload_2e-05/wave.data"))
+        time = [value * 1e6 for value in table["time"]]
+        axis.plot(time, table["v(vout)"], linewidth=0.6)
+        shown = [level for when, level in zip(time, table["v(vout)"]) if 0.4 <= when <= 1.4]
+        axis.set_ylim(min(shown) - 0.02, max(shown) + 0.02)
+        axis.set_ylabel("VOUT (V)")
+        axis.set_title(corner, fontsize=9, loc="left")
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlim(0.4, 1.4)
+    axes[-1].set_xlabel("time (us)")
+    figure.suptitle("Regulation at 20 uA, TRIM 0000 (extracted core)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"plot: wrote {path}")
+
+
+def search_plot(run, path):
+    """Trim search in d_cosim: forced output, SEL and DECIDE."""
+    table = valley.read_table(os.path.join(run, "cosim/typical/wave.data"))
+    time = [value * 1e6 for value in table["time"]]
+    half = 0.6
+    select = [sum(int(table[f"v(sel{bit})"][index] > half) << bit for bit in range(4))
+              for index in range(len(time))]
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(7, 5), sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 2, 1]})
+    top.plot(time, table["v(vout)"], linewidth=0.8)
+    top.set_ylabel("VOUT (V)")
+    top.grid(alpha=0.3)
+    middle.step(time, select, where="post", linewidth=0.8, color="tab:green")
+    middle.set_ylabel("SEL")
+    middle.set_yticks(range(0, 16, 3))
+    middle.grid(alpha=0.3)
+    bottom.plot(time, table["v(decide)"], linewidth=0.5, color="tab:orange", label="DECIDE")
+    bottom.plot(time, table["v(done)"], linewidth=0.8, color="tab:red", label="DONE")
+    bottom.set_ylabel("(V)")
+    bottom.legend(fontsize=7, loc="upper left")
+    bottom.set_xlabel("time (us)")
+    top.set_title("Trim search in d_cosim with EN low, typical (extracted core)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"plot: wrote {path}")
+
+
+def post_trim_values(run):
+    """Post-trim errors by corner from the run's values.csv, two per sample."""
+    errors = {}
+    with open(os.path.join(run, "values.csv"), newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != "post_trim_valley_error":
+                continue
+            found = re.match(r"(\w+) .*sample (\d+)$", record["where"])
+            if not found:
+                raise ValueError(f"unparsed post-trim record: {record['where']}")
+            errors.setdefault(found.group(1), []).append((int(found.group(2)), float(record["value"])))
+    if sorted(errors) != ["fast_hot", "slow_cold", "typical"]:
+        raise ValueError(f"post-trim records cover {sorted(errors)}, not the three corners")
+    return errors
+
+
+def post_trim_plot(run, path):
+    errors = post_trim_values(run)
+    figure, axis = plt.subplots(figsize=(7, 3))
+    for offset, corner in zip((-0.2, 0.0, 0.2), ["typical", "slow_cold", "fast_hot"]):
+        samples = [sample + offset for sample, _ in errors[corner]]
+        axis.plot(samples, [value for _, value in errors[corner]], "o", markersize=3, label=corner)
+    for limit in (-50, 50):
+        axis.axhline(limit, color="tab:red", linewidth=0.8)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("post-trim valley error (mV)")
+    axis.set_xticks(range(1, 11))
+    axis.set_title("Post-trim valley error, 40 uA and no load, each sample trimmed at typical (extracted core)",
+                   fontsize=9)
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"plot: wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the spec folder of a signoff run")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     plots = [
-        ("regulation/typical_iload_2e-05/wave.data",
-         "Regulation at 20 uA, typical, TRIM 0000 (extracted core)", "regulation_typical.png", 0.4, 1.4),
         ("settle/slow_cold_iload_4e-05_temp_-40_vdd_1.08/wave.data",
          "Start-up from enable at 40 uA, slow_cold, 1.08 V, -40 C (extracted core)", "settle_slow_cold.png",
          None, None),
@@ -60,6 +147,9 @@ def main():
             print(f"plot: error: {path} is missing", file=sys.stderr)
             return 1
         output_plot(path, title, os.path.join(args.out, name), start, stop)
+    regulation_plot(args.run, os.path.join(args.out, "regulation_corners.png"))
+    search_plot(args.run, os.path.join(args.out, "trim_search_typical.png"))
+    post_trim_plot(args.run, os.path.join(args.out, "post_trim_samples.png"))
     return 0
 
 
