@@ -151,6 +151,8 @@ Results
 
 The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of this revision on this machine, with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
+.. results table: begin
+
 .. list-table::
    :header-rows: 1
 
@@ -226,51 +228,51 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     - 
+     -
      - mV
-     - 
+     -
      - not built
      - not measured
    * - Failed checks in the self-checking bench of the trim controller around the model
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not built
      - not measured
    * - Trim cases that the self-checking bench ran
      - at least 16
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not built
      - not measured
    * - Trim controller outputs that are unknown after reset, in Icarus
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not built
      - not measured
    * - Worst setup and hold slack of the routed controller at the slow corner with a 5% derate
      - at least 0
-     - 
+     -
      - ns
-     - 
+     -
      - not built
      - not measured
    * - Worst setup and hold slack of the routed controller at the fast corner with a 5% derate
      - at least 0
-     - 
+     -
      - ns
-     - 
+     -
      - not built
      - not measured
    * - Routing and design-rule violations of the routed controller
      - at most 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - not built
      - not measured
    * - Efficiency at 40 uA, typical corner
@@ -367,7 +369,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
    * - Pump cycles missed or added against the captured decisions
      - at most 0
      - 0
-     - 
+     -
      - typical
      - schematic
      - met
@@ -381,7 +383,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
    * - Wrong decisions at 1 mV of input, both signs
      - at most 0
      - 0
-     - 
+     -
      - typical
      - extracted block
      - met
@@ -402,7 +404,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
    * - Codes whose TAP is not the intended tap
      - at most 0
      - 0
-     - 
+     -
      - typical
      - extracted block
      - met
@@ -423,10 +425,12 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
    * - Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses
      - at most 0
      - 0
-     - 
+     -
      - typical
-     - none
+     - logic in d_cosim
      - met
+
+.. results table: end
 
 Pre-trim and post-trim figures
 ------------------------------

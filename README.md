@@ -23,6 +23,8 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of this revision (`.ci/run` on a fresh clone, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells). Rows marked "not measured" have no testbench yet and stand in signoff/pending.
 
+<!-- results table: begin -->
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -39.297 | mV | slow_cold iload=4e-05 sample 7 | -39.297 | 13.06 | extracted core | met |
@@ -62,7 +64,9 @@ The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in
 | Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
 | Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.8952 | ns | slow_cold | -0.708 | 0.8952 | extracted block | met |
 | Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.6305 | mV | typical, sigma of 10 samples | 2.6305 | 2.6305 | extracted block | met |
-| Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | none | met |
+| Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | logic in d_cosim | met |
+
+<!-- results table: end -->
 
 The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst). The pump misses its open-circuit row at fast_low_supply (3.854 V) and its output resistance row at slow_mos_fast_passives (13.84 kOhm), and the tap lag spreads from -0.944 to 1.070 ns over the crossings. These three stand in signoff/pending.
 
