@@ -14,7 +14,7 @@ XCKBUF clk ckin vdd 0 sg13g2_buf_1
 * reference input, as a bandgap buffer would drive it
 * The ramp source is zero for the first 200 ns, so only the offset run sees it.
 Vref refsrc 0 {vref}
-Vramp refbase refsrc pwl(0 0 200n 0 210n 25m 1210n -25m 2210n 25m)
+Vramp refbase refsrc pwl(0 0 200n 0 210n 15m 810n -15m 1410n 15m)
 Rref refbase inp 10k
 XCREF inp 0 cap_cmim w=25.8u l=25.8u
 
@@ -88,7 +88,7 @@ while sign gt -2
   let sign = sign - 2
 end
 
-* offset run, INP ramped 0.5 mV per cycle from +25 mV down through INN and back up
+* offset run, INP ramped 0.5 mV per cycle from +15 mV down through INN and back up
 * Each flip level is the mean of the INP - INN source difference at the last
 * cycle before and the first cycle after the change, so a cycle that toggles
 * near balance widens the bracket instead of adding a flip. A direction that
@@ -96,16 +96,16 @@ end
 * by about 0.5 mV on the ramp, and the mean of both directions cancels the lag.
 * Only decisions are judged here, so a 100 ps step is enough.
 alter vtap dc = $&vr
-echo "offset run, INP ramped from +25 mV to -25 mV and back"
-tran 100p 2211n
+echo "offset run, INP ramped from +15 mV to -15 mV and back"
+tran 100p 1411n
 let lastkept = 0
 let firstnew = 0
 let flipsum = 0
 let flips = 0
 let direction = 0
 while direction lt 2
-  let n = 26 + direction*100
-  let nend = n + 95
+  let n = 26 + direction*60
+  let nend = n + 55
   let seen = 0
   let kept = 0
   let valid = 0

@@ -106,6 +106,56 @@ The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests an
 
 The two runs are 0 and 11 CPU minutes over the 200 of the budget, so the run sits at its limit, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 100 to 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
 
+## Real-number model
+
+model/chargepump_model.sv is a real-number SystemVerilog model of the macro. It steps VOUT by (V_OC - VOUT) / (R_OUT f C_total) at the falling clock edge after each "low" decision, with R_OUT = sqrt(R_SSL^2 + R_FSL^2), and drains the load and the divider between events. It reads its block figures from a parameter file of "name = value" lines in SI units.
+
+The command bench `model` (scripts/model_bench.py) writes that file at each corner from block simulations at the same corner, in its run folder as model.params, and prints each figure:
+
+| Figure | How it is simulated |
+|---|---|
+| v_oc_v, r_out_kohm | pump with the real skip_driver, pumping every cycle, output held through 100 Ohm at 3.1 V and then 2.9 V; the mean output current over ten whole cycles at each level gives R_OUT as the slope and V_OC as the level of zero current on that line |
+| r_ssl_kohm, r_fsl_kohm | R_SSL = 3 / (f C_fly), with C_fly of one 48 um cap_cmim ramped at the corner; R_FSL = sqrt(R_OUT^2 - R_SSL^2), and the bench fails when R_SSL is not below R_OUT |
+| c_total_pf | the four 70.7 um cap_cmim of the load, the divider with the selector and the comparator in reset and the 60 fF wire estimate, and the idle pump after it has pumped, each from a 100 mV ramp up and down |
+| offset_mv, delay_ns | benches/comparator.sp on the comparator alone (offset and resolve time at 1 mV) |
+| i_div_ua, vth0_v to vth15_v | benches/divider_ratio.sp, an operating point at 3.0 V with the selector and the comparator as the load; vthK_v = VREF / ratio K |
+
+At typical the bench also runs benches/regulation.sp (untrimmed code, 20 uA, start at 2.95 V) and the model in Icarus under the same pins and load, and prints mean_error_mv, the model's mean output minus the transistors' over 0.4 to 1.4 us. Every figure has a row of the project's own at the three corners, so a trim of model instances can read them from spec/values.csv by row name.
+
+Run it at one corner with
+
+    signoff sim signoff/chargepump.toml model --corner typical --samples 0 -j 1
+
+The table gives the figures of three such runs, one a corner, with the pump and skip_driver as schematics and the comparator, divider and tap selector extracted:
+
+| Figure | typical | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| v_oc_v | 4.810 | 4.138 | 5.313 | V |
+| r_ssl_kohm | 8.667 | 7.882 | 9.625 | kOhm |
+| r_fsl_kohm | 10.45 | 10.19 | 9.62 | kOhm |
+| r_out_kohm | 13.58 | 12.89 | 13.61 | kOhm |
+| c_total_pf | 31.10 | 34.16 | 28.03 | pF |
+| offset_mv | 0.190 | 0.454 | 0.128 | mV |
+| delay_ns | 1.669 | 2.356 | 1.316 | ns |
+| i_div_ua | 4.047 | 3.715 | 4.445 | uA |
+| vth0_v | 2.8837 | 2.8841 | 2.8811 | V |
+| vth8_v | 3.0000 | 3.0002 | 2.9976 | V |
+| vth15_v | 3.0995 | 3.0994 | 3.0973 | V |
+| mean_error_mv | 3.61 | | | mV |
+
+V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.91 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.65 kOhm at slow_cold). In the agreement run both outputs regulate with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop is about 20 % faster. Most of that is the harness's sink, which drew 24.5 uA at 3.0 V when set to 20 uA in an operating point of the sink alone at typical, while the model drains exactly 20 uA. The model's valleys sit about 7 mV higher and its mean 3.6 mV higher.
+
+One run of the bench took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of `signoff sim`), where the regulation deck takes 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the typical run folder).
+
+The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. benches/divider_ratio.sp takes the ratios from an operating point in about 1 s a run, and the comparator's offset ramp spans +-15 mV, which brought one comparator run from 44 to 36 s. Each row ran with `signoff sim signoff/chargepump.toml comparator divider_ratio --corner CORNER --samples 10 -j 2`:
+
+| Sigma of 10 samples | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| comparator offset_mv | 2.74 mV | 2.84 mV | 2.80 mV |
+| divider_ratio vth8_mv | 2.63 mV | 2.63 mV | 2.63 mV |
+
+No sample printed the no-flip value 99. The offsets lay between -6.3 and 3.6 mV at all three corners. Each sample moved from typical to slow_cold or fast_hot by 0.36 or 0.30 mV rms, and the divider's threshold moved by +0.17 mV (slow_cold) and -2.46 mV (fast_hot) with under 0.01 mV of spread between samples.
+
 ## Pins
 
 | Pin | Direction | Function |
