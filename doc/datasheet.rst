@@ -494,12 +494,16 @@ Known shortfalls
 Plots
 -----
 
-The plots below come from the waveforms of the same CI run, drawn by scripts/plot_datasheet.py.
+The regulation, start-up, load-step, trim-check and post-trim plots come from the waveforms and values of the CI run of commit e643bc2 (extracted core), whose circuits are the ones described here. The trim search comes from a single `signoff sim signoff/chargepump.toml cosim --corner typical` run of this revision (extracted core), because the earlier CI run kept no waveform of it. All are drawn by scripts/plot_datasheet.py.
 
-.. image:: plots/regulation_typical.png
+.. image:: plots/regulation_corners.png
 .. image:: plots/settle_slow_cold.png
 .. image:: plots/load_step_fast_hot.png
 .. image:: plots/trim_check_typical.png
+.. image:: plots/trim_search_typical.png
+.. image:: plots/post_trim_samples.png
+
+The distribution of the 500 model instances is not plotted, because the make target that trims them is not built yet.
 
 Layout
 ------

@@ -96,7 +96,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.
      - major
      - No fault is aimed at model_agreement. The layout fault swaps two tap lines of the selector, which LVS sees.
-     - fault tap_lines_swapped in the selector's configuration (LVS). The circuit and logic faults are not built yet (pending, with the model and the logic bench).
+     - fault tap_lines_swapped in the selector's configuration (LVS), and in the macro's configuration the faults pump_flying_capacitor_small (row pump_open_circuit, 3.835 V against 3.9 V at slow_cold when the patch was applied to a copy), driver_output_stage_small (row driver_edges, 2.84 ns against 1.5 ns at typical) and keep_bit_on_high_decide (row logic_bench, 900 failed checks). These were run by hand on patched copies, and signoff's faults check has not run on them yet.
    * - 15
      - Pre-trim sigma had little margin, and extraction redraws the samples. A ten-sample sigma of 28.0 mV is uncertain by about 23 %, and at a true 28 mV it passes 35 mV with a probability near 12 %.
      - major
@@ -111,7 +111,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - The 500-instance model trim had no corner parameters from CI, so the make target would have had to simulate outside CI or type in numbers.
      - minor
      - The model bench prints its parameters at every corner, and the comparator and divider benches run fixed-seed samples.
-     - not built yet (pending: model)
+     - model bench rows model_v_oc to model_vth_15 at every corner, rows comparator_offset_sigma and divider_ratio_sigma with their slow_cold and fast_hot companions. The make target that trims 500 model instances is not built yet (pending: model).
    * - 18
      - The line testbench ran both supplies in one deck with alterparam and reset. In the second run the d_cosim controller's outputs stayed at zero, SEL was 0000, and the valley fell by about 115 mV, a false line figure.
      - major

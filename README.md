@@ -94,6 +94,8 @@ Three sweeps are make targets whose results are committed and which CI does not 
 
 ## Simulation cost
 
+The results table below is still that of the CI run of commit e643bc2. This revision adds the model bench, the controller's testbench and reset test, the OpenROAD flow of the controller, the offset and ratio sigma rows at slow_cold and fast_hot, and three planted faults, and no CI run has been made of it yet. Their figures come from single `signoff sim` runs: model_agreement +3.61 mV at typical, logic_bench 0 failures in 25 cases, reset_test 0 unknown outputs, flow slack 0.193 ns (slow) and 0.102 ns (fast) with 0 violations, comparator offset sigma 2.74, 2.84 and 2.80 mV and divider ratio sigma 2.63 mV at typical, slow_cold and fast_hot. Their CPU cost was measured one run at a time: the model bench about 5.5 CPU minutes (three corners), the comparator testbench about 20 CPU minutes with its 30 samples (before, 9.5), the divider ratio samples about 0.5 CPU minutes in place of 10.7, the flow 1.3 CPU minutes, the logic testbenches under 0.1, and the faults about 7.7 CPU minutes. The whole run is therefore estimated at about 225 CPU minutes, over the 200 of the budget, and it has not been timed.
+
 The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and moved the mean valley by 1 to 2 mV, so the benches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept.
 
 The table gives the cost of the trim testbench at typical (one ngspice thread, extracted comparator, divider and tap selector, nominal sample) before and after the changes that close the CI budget. Both runs are `signoff sim signoff/chargepump.toml trim --corner typical --samples 0` on this machine while other simulations shared it, and the CPU times are the spans of each deck's files:
