@@ -192,9 +192,11 @@ The search returns the smallest code whose threshold is at or above 3.000 V (15 
 | circuits/ | one block a file, hand-written SPICE; chargepump.spice connects them |
 | layout/ | one Magic Tcl script for each drawn block (comparator, divider, tap selector) |
 | sweeps/ | the crossing configuration and the committed result tables of the sweeps |
-| logic/ | trim controller and its d_cosim wrapper |
+| logic/ | trim controller and its d_cosim wrapper; logic/tests/ holds its self-checking testbench around the model and the reset test, run in Icarus |
+| model/ | the real-number SystemVerilog model of the macro and its Icarus testbench for the agreement run |
+| flow/ | ORFS configuration, constraints and timing script of the controller, run by scripts/flow.py |
 | benches/ | ngspice decks, the shared harness and the trim bench template |
-| scripts/ | valley finder, the closed-loop bench figures, the trim bench and its search cache, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table, the sigma study by device family and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
+| scripts/ | valley finder, the closed-loop bench figures, the trim bench and its search cache, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table, the sigma study by device family, the model bench, the controller's testbench and reset-test runners, the flow script, the results-table generator and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
 | tests/ | tests of the project's own measurements and scripts; tests/faults/ holds the planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet with its plots, the design review table, and one note for each design failure met (doc/failures/) |
