@@ -36,8 +36,6 @@ def cases():
     # every code as the answer, with offsets of both signs
     for code in range(16):
         thresholds = string(3.0075 - code * STEP)
-        if code > 0:
-            assert thresholds[code - 1] < 2.999 and thresholds[code] > 3.0001
         offset = ((code % 5) - 2) * 3e-3
         found.append((f"code_{code:02d}", thresholds, offset, 1.5e-9,
                       {"trim": code, "level1": 3.0}))

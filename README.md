@@ -88,6 +88,23 @@ The continuous integration script `.ci/run` builds the logic and the layouts, ru
 
 Three sweeps are make targets whose results are committed and which CI does not run. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make sigma-study` splits the pre-trim sigma by device family, with ten fixed seeds for each family, and writes sweeps/sigma_study.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
 
+## Controller testbench, reset test and model trim
+
+The controller testbench (`python3 scripts/logic_bench.py`, bench logic_bench) compiles logic/tests/trim_controller_bench.sv with the controller and the model in Icarus, and runs it once for each case in a folder of its own. The script writes each case's model.params into that folder (the run folder of `signoff sim`, or a temporary one), and the testbench reads the same file to work out the expected code from the thresholds, never from the controller's outputs. The model runs in test mode with VOUT forced, and its comparator answers on DECIDE. Each case also checks SEL outside test mode (TRIM XOR 1000), CODE at DONE (the result XOR 1000), and SEL after CODE is fused into TRIM.
+
+| Cases | Searches | What is checked |
+|---|---|---|
+| code_00 to code_15 | 16 | each code as the answer at 3.000 V, with uneven steps and offsets of -6 to +6 mV |
+| code_00_edge | 1 | code 0 with its threshold 0.2 mV above 3.000 V |
+| saturation | 1 | 15 when every threshold lies below 3.000 V |
+| reset_again | 3 | a second and a third search, each after its own RST_N pulse, at 3.047 V and 2.930 V |
+| test_falls | 1 | TEST low for 48 cycles from the second bit (SEL returns to TRIM XOR 1000, DONE stays low), then a full search after a new RST_N pulse |
+| decision_before_edge, decision_after_edge, last_bit_before_edge | 3 | the answer changes 50 ps before or after the edge at which the controller samples it |
+
+The testbench prints `cases = 25` and `failures = 0` on the controller (`signoff sim signoff/chargepump.toml logic_bench --corner typical --samples 0`). The reset test (`python3 scripts/reset_test.py`, bench reset_test) starts the controller with every register unknown, pulses RST_N, runs a search and changes TEST and TRIM, and counts the output bits that are X or Z at any time from 1 ns into the reset pulse. It prints `unknown_outputs = 0`. The tests in tests/test_logic_benches.py apply both scripts to copies of the controller with a register left out of the reset and with other slips. Both benches together take about 0.5 s of CPU time.
+
+`make model-trim` trims 500 model instances and writes sweeps/model_trim.rst and doc/plots/model_trim.png. It reads every block figure of the model at each corner from the spec/values.csv of a CI run (`MODEL_TRIM_VALUES`, by default build/signoff/chargepump/spec/values.csv), and the comparator offset and code-8 threshold of each instance are drawn with seed 1 from the fixed-seed samples of the same run. Each instance is trimmed at typical with the controller RTL in test mode and then run closed-loop with its fused code at typical, slow_cold and fast_hot, at no load and at 40 uA, in one Icarus run. The plot needs matplotlib on `PYTHONPATH`. The target exits non-zero when any instance misses the specification's +-50 mV, after it has written the report. On the test input tests/cases/model_trim_values.csv (made-up figures) it took 21 s of wall time and 36 s of CPU time on two jobs. Note that the sample rows must list each sample in values.csv, so a row with a statistic (such as sigma) does not serve, and the script stops with a message that says so.
+
 ## Simulation cost
 
 The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and moved the mean valley by 1 to 2 mV, so the benches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept.
