@@ -12,7 +12,7 @@ LOGIC_SOURCES := logic/trim_controller.sv logic/trim_controller_cosim.sv
 LOGIC_DIR := build/logic
 COSIM_LIBRARY := $(LOGIC_DIR)/trim_controller_cosim.so
 
-.PHONY: all logic layout layout-plots crossings sigma-study clean test
+.PHONY: all logic layout layout-plots crossings sigma-study clean test flow flow-plot
 
 all: logic layout
 
@@ -74,8 +74,21 @@ sigma-study: logic layout
 	signoff sim signoff/chargepump.toml trim --corner typical --samples 0 -j 1 --out build/sigma-run
 	python3 scripts/sigma_study.py build/sigma-run/spec/trim/typical build/sigma sweeps/sigma_study.rst --jobs 3
 
+# Run the stock OpenROAD flow on the controller
+# The script empties build/flow and prints the three flow figures.
+PYTHON_EXE ?= python3
+FLOW_GDS := build/flow/results/ihp-sg13g2/trim_controller/base/6_final.gds
+
+flow:
+	python3 scripts/flow.py
+
+# Plot the routed controller for the datasheet
+flow-plot:
+	test -s $(FLOW_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) doc/plots/layout_trim_controller.png --size 640 640
+
 clean:
-	rm -rf $(LOGIC_DIR) build/layout
+	rm -rf $(LOGIC_DIR) build/layout build/flow
 
 # Run the project's own tests
 test: logic
