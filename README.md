@@ -106,6 +106,47 @@ The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests an
 
 The two runs are 0 and 11 CPU minutes over the 200 of the budget, so the run sits at its limit, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 100 to 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
 
+## Controller flow
+
+The trim controller is placed and routed by the stock OpenROAD-flow-scripts (ORFS) flow for ihp-sg13g2, which one script runs:
+
+    make flow
+
+`make flow` calls `python3 scripts/flow.py`, which empties build/flow/, runs the flow there on two threads with flow/config.mk and flow/trim_controller.sdc, and leaves `$FLOW_HOME` untouched. After the route it loads 6_final.odb again in OpenROAD (flow/timing.tcl), once for each corner with only that corner's Liberty, extracts the wires with the flow's OpenRCX rules, reads the committed SDC with its 5 % derate on cell and net delays, and checks that every path is constrained. It prints the worst of the setup and hold slack at each corner (recovery and removal included) and the sum of the detailed router's DRC violations, the antenna nets of the last antenna check, and the max slew, capacitance and fanout violations of the final report. A missing report, an unparsed line or a failed step ends the script with an error and no figure. The `flow` bench of signoff/chargepump.toml runs the same script in its own run folder. `make flow-plot` redraws doc/plots/layout_trim_controller.png from 6_final.gds.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast (1.08 V 125 C, 1.32 V -40 C) | the flow repairs setup and hold at both corners |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | covers the corner scaling of the extraction below |
+| CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 60 um, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | Metal1 to Metal5 at 0.48 um in x and 0.42 um in y | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | shorter routing with the tracks above |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells after the detailed route |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.60 | 63 cells after synthesis fit a 59 x 57 um core |
+| NUM_CORES | 2 | the machine is shared |
+
+The flow's extraction rules hold one nominal model. The kit's min and max OpenRCX rule sets lie about 17 % from nominal in wire resistance and 11 % in capacitance, so the timing scales the nominal extraction up by these amounts at the slow corner and down at the fast corner.
+
+The port delays count from the clock at the controller's clk pin, because the skip driver and the comparator take the same macro CLK net and not the controller's clock tree. The clock has 0.2 ns of setup and 0.05 ns of hold uncertainty.
+
+| Port | Driver or load | Input or output delay (min, max) | Assumption |
+|---|---|---|---|
+| clk | sg13g2_buf_4 | | 100 MHz, gated outside test mode |
+| decide | sg13g2_nor2_1 | 0.3, 3.0 ns | the skip driver's NOR2 latch sets DECIDE after the comparator resolves (2.5 ns at most) |
+| rst_n, test, trim[3:0] | sg13g2_buf_4 | 0.1, 2.0 ns | macro pins, buffered |
+| sel[3:0] | 15 fF | 0.0, 2.0 ns | the selector's inverter and two predecode inputs with a short wire, decoded and settled within 2 ns |
+| code[3:0], done | 20 fF | 0.0, 2.0 ns | macro pins and the chip's wire |
+
+One run of `signoff sim signoff/chargepump.toml flow --corner typical --samples 0 -j 1` on a fresh clone with an empty HOME gave these figures, the same as an earlier run in the working tree (the databases of every step had equal hashes in both runs):
+
+| Figure | Value |
+|---|---|
+| flow.slow_slack_ns | 0.1933 ns, the removal check of rst_n (setup 4.96 ns, hold 0.31 ns) |
+| flow.fast_slack_ns | 0.1020 ns, the removal check of rst_n (setup 5.45 ns, hold 0.13 ns) |
+| flow.violations | 0 |
+
+The whole bench took 52 to 69 s of wall time and 63 to 83 s of CPU time (user and system, flow and both timing runs) on this shared machine, about 1.4 CPU minutes at most in CI. The flow's own steps account for about 30 s of it, and the rest is ORFS's make and tool start-up for each step. The flow's `make lvs` fails as installed and is not run, nor is a KLayout DRC of 6_final.gds. The macro's configuration has no timing check of its own, so the slack figures come from this script alone.
+
 ## Pins
 
 | Pin | Direction | Function |
