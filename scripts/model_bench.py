@@ -7,6 +7,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from trim_bench import TrimError, startup_file  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -181,18 +185,6 @@ def printed(output, names):
         if not math.isfinite(values[name]):
             raise ModelError(f"{name} = {found[name]}")
     return values
-
-
-def startup_file(folder):
-    """ngspice start-up file with the kit's compiled models and one thread."""
-    models = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
-    compiled = sorted(name for name in os.listdir(models) if name.endswith(".osdi"))
-    if not compiled:
-        raise ModelError(f"no compiled models in {models}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {os.path.join(models, name)}" for name in compiled]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def simulate(folder, name, deck, static=False):
@@ -477,6 +469,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, KeyError, OSError) as error:
+    except (ModelError, TrimError, KeyError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         sys.exit(1)
