@@ -40,10 +40,10 @@ REPORTED = {"model_r_out": "kOhm", "model_offset": "mV"}
 TAPS = 16
 
 # Sample rows of the comparator and divider benches at each corner
-OFFSET_ROWS = {"typical": "comparator_offset_sigma", "slow_cold": "comparator_offset_sigma_slow",
-               "fast_hot": "comparator_offset_sigma_fast"}
-DIVIDER_ROWS = {"typical": "divider_ratio_sigma", "slow_cold": "divider_ratio_sigma_slow",
-                "fast_hot": "divider_ratio_sigma_fast"}
+OFFSET_ROWS = {"typical": "comparator_offset_each", "slow_cold": "comparator_offset_each",
+               "fast_hot": "comparator_offset_each"}
+DIVIDER_ROWS = {"typical": "divider_vth8_each", "slow_cold": "divider_vth8_each",
+                "fast_hot": "divider_vth8_each"}
 
 LOADS = ("noload", "loaded")
 

@@ -69,7 +69,11 @@ class Values(unittest.TestCase):
 
     def test_missing_sample_row(self):
         print("values: a missing sample row fails")
-        self.assertFails(edited(drop="divider_ratio_sigma_fast,"), "no row divider_ratio_sigma_fast")
+        self.assertFails(edited(drop="divider_vth8_each,"), "no row divider_vth8_each")
+
+    def test_missing_sample_corner(self):
+        print("values: a sample row without one corner fails")
+        self.assertFails(edited(drop="divider_vth8_each,fast_hot"), "0 samples at fast_hot")
 
     def test_garbled_value(self):
         print("values: a value that is not a number fails")
@@ -87,13 +91,13 @@ class Values(unittest.TestCase):
 
     def test_statistic_alone(self):
         print("values: a sample row that holds only its sigma fails")
-        path = edited(drop="comparator_offset_sigma_slow,",
-                      add="comparator_offset_sigma_slow,\"slow_cold, sigma of 10 samples\",2.9,mV,layout")
+        path = edited(drop="comparator_offset_each,slow_cold",
+                      add="comparator_offset_each,\"slow_cold, sigma of 10 samples\",2.9,mV,layout")
         self.assertFails(path, "only a statistic")
 
     def test_samples_differ(self):
         print("values: a corner whose samples are not those of typical fails")
-        self.assertFails(edited(drop="comparator_offset_sigma_fast,fast_hot sample 4,"), "differ")
+        self.assertFails(edited(drop="comparator_offset_each,fast_hot sample 4,"), "differ")
 
 
 class Draw(unittest.TestCase):
