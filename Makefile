@@ -95,12 +95,14 @@ test: logic
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Trim 500 model instances with the figures of a CI run
-# Not part of CI. MODEL_TRIM_VALUES names the run's spec/values.csv, and the
+# Not part of CI. MODEL_TRIM_VALUES names the run's spec/values.csv,
+# MODEL_TRIM_RUN names that run in the report, and the
 # plot needs matplotlib on PYTHONPATH.
 MODEL_TRIM_VALUES ?= build/signoff/chargepump/spec/values.csv
+MODEL_TRIM_RUN ?= $(MODEL_TRIM_VALUES)
 
 .PHONY: model-trim
 
 model-trim:
 	python3 scripts/model_trim.py $(MODEL_TRIM_VALUES) sweeps/model_trim.rst --plot doc/plots/model_trim.png \
-		--instances 500 --seed 1 --jobs 2 --out build/model_trim
+		--instances 500 --seed 1 --jobs 2 --out build/model_trim --run "$(MODEL_TRIM_RUN)"
