@@ -99,11 +99,10 @@ def read_values(path):
             raise TrimError(f"{path}:{number}: {line['row']} at {where}: not a number: '{line['value']}'")
         if not math.isfinite(value):
             raise TrimError(f"{path}:{number}: {line['row']} at {where}: not finite")
+        # Mark a place with two values, which only a row that the trim reads must not have
         key = (corner, sample)
         row = values.setdefault(line["row"], {})
-        if key in row:
-            raise TrimError(f"{path}:{number}: {line['row']} has a second value at {where}")
-        row[key] = (value, line["unit"].strip())
+        row[key] = None if key in row else (value, line["unit"].strip())
     return values
 
 
@@ -112,6 +111,8 @@ def figure(values, row, corner, unit):
         raise TrimError(f"no row {row} in the run")
     if (corner, None) not in values[row]:
         raise TrimError(f"row {row} has no value at {corner}")
+    if values[row][(corner, None)] is None:
+        raise TrimError(f"row {row} has a second value at {corner}")
     value, found = values[row][(corner, None)]
     if found.lower() != unit.lower():
         raise TrimError(f"row {row} at {corner} is in '{found}', expected {unit}")
@@ -122,8 +123,12 @@ def samples(values, row, corner, unit="mV"):
     """{sample: value} of a row's fixed-seed samples at one corner."""
     if row not in values:
         raise TrimError(f"no row {row} in the run")
-    found = {sample: value for (place, sample), (value, _) in values[row].items()
-             if place == corner and isinstance(sample, int)}
+    places = {sample: entry for (place, sample), entry in values[row].items()
+              if place == corner and isinstance(sample, int)}
+    doubled = sorted(sample for sample, entry in places.items() if entry is None)
+    if doubled:
+        raise TrimError(f"row {row} has a second value at {corner} sample {doubled[0]}")
+    found = {sample: value for sample, (value, _) in places.items()}
     if len(found) < 2:
         statistic = (corner, "statistic") in values[row]
         raise TrimError(f"row {row} has {len(found)} samples at {corner}"
@@ -136,11 +141,11 @@ def samples(values, row, corner, unit="mV"):
 
 
 def spread(typical, corner):
-    """Mean and sigma of the samples at typical, and of their shifts to the corner."""
+    """Mean and sigma of the samples at the corner, and of their shifts from typical."""
     if set(typical) != set(corner):
         raise TrimError(f"samples {sorted(typical)} at typical and {sorted(corner)} at the corner differ")
     shifts = [corner[sample] - typical[sample] for sample in sorted(typical)]
-    return (statistics.fmean(typical.values()), statistics.stdev(typical.values()),
+    return (statistics.fmean(corner.values()), statistics.stdev(corner.values()),
             statistics.fmean(shifts), statistics.stdev(shifts))
 
 
@@ -179,7 +184,10 @@ def model_figures(values, limits):
 
 
 def sample_spreads(values, limits):
-    """Offset and code-8 threshold spreads: {corner: (mean, sigma, shift mean, shift sigma)}."""
+    """Offset and code-8 threshold spreads: {corner: (mean, sigma, shift mean, shift sigma)}.
+
+    The mean and sigma are those of the corner's own samples, and the shifts run from typical.
+    """
     found = {}
     for name, rows in (("offset", OFFSET_ROWS), ("vth8", DIVIDER_ROWS)):
         typical = samples(values, rows["typical"], "typical")
@@ -393,8 +401,7 @@ def main(argv=None):
             os.makedirs(folder, exist_ok=True)
             drawn = draw(args.seed, instance, spreads, limits["corners"])
             for corner in limits["corners"]:
-                mean, _, shift_mean, _ = spreads["vth8"][corner]
-                corner_mean = mean + shift_mean if corner != "typical" else mean
+                corner_mean = spreads["vth8"][corner][0]
                 figures = parameters(blocks[corner], limits["vref"][corner], drawn["offset"][corner],
                                      drawn["vth8"][corner], corner_mean, limits["vforce"])
                 write_parameters(os.path.join(folder, f"{corner}.params"), figures)

@@ -50,8 +50,9 @@ class Values(unittest.TestCase):
         self.assertAlmostEqual(blocks["typical"]["vth"][8], 3.0042, places=6)
         self.assertEqual(len(blocks["typical"]["vth"]), 16)
         mean, sigma, shift_mean, shift_sigma = spreads["vth8"]["slow_cold"]
-        self.assertTrue(2995 < mean < 3006 and 1 < sigma < 5)
+        self.assertTrue(3005 < mean < 3010 and 1 < sigma < 5)
         self.assertTrue(7 < shift_mean < 10 and 0 < shift_sigma < 1)
+        self.assertAlmostEqual(mean - shift_mean, spreads["vth8"]["typical"][0], places=6)
 
     def assertFails(self, path, words):
         with self.assertRaises(model_trim.TrimError) as caught:
@@ -88,6 +89,18 @@ class Values(unittest.TestCase):
     def test_second_value(self):
         print("values: two values of one row at one place fail")
         self.assertFails(edited(add="model_i_div,typical,4.1,uA,configured"), "second value")
+
+    def test_second_sample_value(self):
+        print("values: two values of one sample of a sample row fail")
+        self.assertFails(edited(add="divider_vth8_each,slow_cold sample 3,3001.0,mV,layout"),
+                         "second value at slow_cold sample 3")
+
+    def test_second_value_elsewhere(self):
+        print("values: two values at one place of a row that the trim does not read are kept apart")
+        path = edited(add="post_trim_valley_error,typical sample 1,-3.0,mV,layout\n"
+                          "post_trim_valley_error,typical sample 1,4.0,mV,layout")
+        blocks, _ = load(path)
+        self.assertAlmostEqual(blocks["typical"]["i_div"], 4.0e-6)
 
     def test_statistic_alone(self):
         print("values: a sample row that holds only its sigma fails")
@@ -131,8 +144,10 @@ class Draw(unittest.TestCase):
         typical = {1: 1.0, 2: 3.0, 3: 2.0}
         corner = {1: 2.0, 2: 5.0, 3: 2.0}
         mean, sigma, shift_mean, shift_sigma = model_trim.spread(typical, corner)
-        self.assertAlmostEqual(mean, 2.0)
-        self.assertAlmostEqual(sigma, 1.0)
+        self.assertAlmostEqual(mean, 3.0)
+        self.assertAlmostEqual(sigma, 3 ** 0.5)
+        self.assertAlmostEqual(model_trim.spread(typical, typical)[0], 2.0)
+        self.assertAlmostEqual(model_trim.spread(typical, typical)[1], 1.0)
         self.assertAlmostEqual(shift_mean, 1.0)
         self.assertAlmostEqual(shift_sigma, 1.0)
         self.assertAlmostEqual(model_trim.spread(corner, typical)[2], -1.0)
