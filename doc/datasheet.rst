@@ -228,53 +228,53 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     -
+     - 3.609
      - mV
-     -
-     - not built
-     - not measured
+     - typical iload=2e-05
+     - model and extracted core
+     - met
    * - Failed checks in the self-checking bench of the trim controller around the model
      - at most 0
+     - 0
      -
-     -
-     -
-     - not built
-     - not measured
+     - typical
+     - logic in Icarus
+     - met
    * - Trim cases that the self-checking bench ran
      - at least 16
+     - 25
      -
-     -
-     -
-     - not built
-     - not measured
+     - typical
+     - logic in Icarus
+     - met
    * - Trim controller outputs that are unknown after reset, in Icarus
      - at most 0
+     - 0
      -
-     -
-     -
-     - not built
-     - not measured
+     - typical
+     - logic in Icarus
+     - met
    * - Worst setup and hold slack of the routed controller at the slow corner with a 5% derate
      - at least 0
-     -
+     - 0.1933
      - ns
-     -
-     - not built
-     - not measured
+     - typical
+     - routed controller
+     - met
    * - Worst setup and hold slack of the routed controller at the fast corner with a 5% derate
      - at least 0
-     -
+     - 0.102
      - ns
-     -
-     - not built
-     - not measured
+     - typical
+     - routed controller
+     - met
    * - Routing and design-rule violations of the routed controller
      - at most 0
+     - 0
      -
-     -
-     -
-     - not built
-     - not measured
+     - typical
+     - routed controller
+     - met
    * - Efficiency at 40 uA, typical corner
      - at least 45
      - 36.996
@@ -389,7 +389,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp
      - at most 4
-     - 2.7617
+     - 2.727
      - mV
      - typical, sigma of 10 samples
      - extracted block
@@ -428,6 +428,216 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      -
      - typical
      - logic in d_cosim
+     - met
+   * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold
+     - at most 4
+     - 2.8111
+     - mV
+     - slow_cold, sigma of 10 samples
+     - extracted block
+     - met
+   * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, fast_hot
+     - at most 4
+     - 2.7702
+     - mV
+     - fast_hot, sigma of 10 samples
+     - extracted block
+     - met
+   * - Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold
+     - at most 3
+     - 2.6335
+     - mV
+     - slow_cold, sigma of 10 samples
+     - extracted block
+     - met
+   * - Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot
+     - at most 3
+     - 2.6259
+     - mV
+     - fast_hot, sigma of 10 samples
+     - extracted block
+     - met
+   * - Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp
+     - at least -12, at most 12
+     - -6.007
+     - mV
+     - typical sample 3
+     - extracted block
+     - met
+   * - Code-8 threshold at the output of each mismatch sample, from divider mismatch alone
+     - at least 2976, at most 3024
+     - 2995.1
+     - mV
+     - typical sample 7
+     - extracted block
+     - met
+   * - Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero
+     - at least 3.9
+     - 4.138
+     - V
+     - slow_cold iload=2e-05
+     - model and extracted core
+     - met
+   * - Model slow-switching resistance 3 / (f C) of the flying capacitor simulated at the corner
+     - at most 12
+     - 9.6252
+     - kOhm
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model fast-switching resistance, the part of R_OUT beyond R_SSL in quadrature
+     - at most 15
+     - 10.451
+     - kOhm
+     - typical iload=2e-05
+     - model and extracted core
+     - met
+   * - Model output resistance, the slope of the pump's output current between 2.9 and 3.1 V
+     - at most 15
+     - 13.61
+     - kOhm
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire
+     - at least 27, at most 35
+     - 34.165
+     - pF
+     - slow_cold iload=2e-05
+     - model and extracted core
+     - met
+   * - Model comparator offset, INP minus INN at the flip, nominal devices
+     - at least -3, at most 3
+     - 0.4541
+     - mV
+     - slow_cold iload=2e-05
+     - model and extracted core
+     - met
+   * - Model comparator delay, from its clock rising to a resolved 1 mV decision
+     - at most 2.5
+     - 2.3562
+     - ns
+     - slow_cold iload=2e-05
+     - model and extracted core
+     - met
+   * - Model divider current at 3.0 V, through the selector at code 0
+     - at least 3, at most 5
+     - 4.4448
+     - uA
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 0, the output level at which tap 0 equals VREF
+     - at least 2.869, at most 2.899
+     - 2.8811
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 1, the output level at which tap 1 equals VREF
+     - at least 2.8835, at most 2.9135
+     - 2.8956
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 2, the output level at which tap 2 equals VREF
+     - at least 2.898, at most 2.928
+     - 2.9102
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 3, the output level at which tap 3 equals VREF
+     - at least 2.9125, at most 2.9425
+     - 2.9248
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 4, the output level at which tap 4 equals VREF
+     - at least 2.927, at most 2.957
+     - 2.9393
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 5, the output level at which tap 5 equals VREF
+     - at least 2.9415, at most 2.9715
+     - 2.9539
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 6, the output level at which tap 6 equals VREF
+     - at least 2.956, at most 2.986
+     - 2.9684
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 7, the output level at which tap 7 equals VREF
+     - at least 2.9705, at most 3.0005
+     - 2.983
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 8, the output level at which tap 8 equals VREF
+     - at least 2.985, at most 3.015
+     - 2.9976
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 9, the output level at which tap 9 equals VREF
+     - at least 2.9992, at most 3.0292
+     - 3.0118
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 10, the output level at which tap 10 equals VREF
+     - at least 3.0134, at most 3.0434
+     - 3.0261
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 11, the output level at which tap 11 equals VREF
+     - at least 3.0276, at most 3.0576
+     - 3.0403
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 12, the output level at which tap 12 equals VREF
+     - at least 3.0418, at most 3.0718
+     - 3.0546
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 13, the output level at which tap 13 equals VREF
+     - at least 3.056, at most 3.086
+     - 3.0688
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 14, the output level at which tap 14 equals VREF
+     - at least 3.0702, at most 3.1002
+     - 3.0831
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
+     - met
+   * - Model threshold of code 15, the output level at which tap 15 equals VREF
+     - at least 3.0844, at most 3.1144
+     - 3.0973
+     - V
+     - fast_hot iload=2e-05
+     - model and extracted core
      - met
 
 .. results table: end
@@ -481,10 +691,131 @@ The pre-trim sigma splits by device family as follows (`make sigma-study`, ten f
 
 The root sum of squares is 22.8 mV. The comparator's offset (2.76 mV at its input in the comparator_offset_sigma row, about 14 mV at the output) is the largest known part of the lv MOS term, and the rest of that term has not been split further. Each family's ten seeds are a fresh draw, and a ten-sample sigma is uncertain by about 23 %, so the all-family row (18.4 mV) and the sum of the families differ within that uncertainty.
 
+Supply current and efficiency
+-----------------------------
+
+The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency bench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 947e732 at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - Efficiency at 40 uA (stretch)
+     - 37.0 %
+     - at least 45 %, missed
+     - efficiency bench
+   * - Valley change from 1.08 to 1.32 V at 20 uA (stretch)
+     - -11.3 mV at slow_cold, -1.8 mV at typical, -0.6 mV at fast_hot
+     - within +-20 mV, met
+     - line bench
+   * - Supply current at 20 uA
+     - 199.2 uA
+     - at most 300 uA, met
+     - supply bench
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block at 40 uA
+     - Supply current
+   * - pump
+     - 56.8 uA
+   * - skip_driver (CK1 and CK2 drivers, skip latch)
+     - 221.3 uA
+   * - comparator
+     - 37.4 uA
+   * - rest (divider, selector, buffers)
+     - 1.2 uA
+   * - whole macro
+     - 316.7 uA
+
+The load mirror of the testbench drew 46.9 uA in the same window when set to 40 uA, and the efficiency counts the power that VOUT delivers into it. The skip_driver's share holds the charge that CK1 and CK2 push into the bottom plates of the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics. It grows with the number of pump cycles, so it is larger at 40 uA than at 20 uA. The comparator draws 37.4 uA against the 10 uA of its plan, because its latch was enlarged to bring the offset sigma under its 4 mV budget.
+
+Real-number model
+-----------------
+
+model/chargepump_model.sv is the macro's real-number SystemVerilog model for system simulation. On each enabled clock with a "low" decision it steps VOUT by (V_OC - VOUT) / (R_OUT f C_total), with R_OUT = sqrt(R_SSL^2 + R_FSL^2), and between pump cycles the load and the divider current drain C_total. Its comparator sees VOUT times the ratio of the selected tap against VREF plus its offset, and decides after its delay. In test mode VOUT is forced and the model's comparator answers the controller, so the same model runs the trim. It reads its figures from a parameter file of "name = value" lines, which the model bench writes from block simulations of the transistors at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - V_OC
+     - 4.810 V
+     - 4.138 V
+     - 5.313 V
+   * - R_SSL
+     - 8.67 kOhm
+     - 7.88 kOhm
+     - 9.63 kOhm
+   * - R_FSL
+     - 10.45 kOhm
+     - 10.19 kOhm
+     - 9.62 kOhm
+   * - R_OUT
+     - 13.58 kOhm
+     - 12.89 kOhm
+     - 13.61 kOhm
+   * - C_total
+     - 31.10 pF
+     - 34.16 pF
+     - 28.03 pF
+   * - comparator offset, nominal devices
+     - 0.19 mV
+     - 0.45 mV
+     - 0.13 mV
+   * - comparator delay
+     - 1.67 ns
+     - 2.36 ns
+     - 1.32 ns
+   * - divider current
+     - 4.05 uA
+     - 3.72 uA
+     - 4.44 uA
+   * - threshold of code 0, 8 and 15
+     - 2.8837, 3.0000, 3.0995 V
+     - 2.8841, 3.0002, 3.0994 V
+     - 2.8811, 2.9976, 3.0973 V
+
+The figures come from the model bench of the CI run of commit 947e732 (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.61 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The testbench's load sink draws about 24.5 uA when set to 20 uA, while the model drains exactly 20 uA, which accounts for most of that difference.
+
+MODEL_TRIM_SUMMARY
+
+Controller
+----------
+
+trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit 947e732 it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup, hold, recovery and removal slack at the slow corner (1.08 V, 125 C, 5 % derate)
+     - 0.193 ns
+     - at least 0 ns
+   * - The same at the fast corner (1.32 V, -40 C, 5 % derate)
+     - 0.102 ns
+     - at least 0 ns
+   * - Routing, antenna and electrical rule violations
+     - 0
+     - 0
+
+The slack figures come from the routed database of the same CI run, with wires extracted by the flow's rules and scaled to each corner. The routed controller is shown below (`make flow-plot`).
+
+.. image:: plots/layout_trim_controller.png
+
 Known shortfalls
 ----------------
 
-- The efficiency at 40 uA is 37.0 % against the 45 % stretch row. At typical and 40 uA the efficiency bench gives 56.8 uA for the pump, 221.3 uA for the skip_driver, 37.4 uA for the drawn comparator (against its 10 uA term, see Comparator supply current) and 1.2 uA for the rest, 316.7 uA in all, with 46.9 uA drawn by the load mirror.
+- The efficiency at 40 uA is 37.0 % against the 45 % stretch row (see Supply current and efficiency).
 - At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), and the tap lag spreads from -0.944 to 1.070 ns (row +-1 ns). These stand in signoff/pending.
 - The pump's open-circuit output at slow_cold is 3.912 V against its 3.9 V row, 12 mV of margin.
 - A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the valley dips by about 140 mV, and it recovers with a time constant of about 0.5 us (line bench, slow_cold).

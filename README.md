@@ -36,13 +36,13 @@ The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in
 | Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9851 | V | typical iload=2e-05 | 2.9851 | 2.9851 | extracted core | met |
 | Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9794 | V | slow_cold iload=2e-05 | 2.9794 | 2.9851 | extracted core | met |
 | Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 12.584 | mV | typical | 12.584 | 12.584 | extracted core | met |
-| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 |  | mV |  |  |  | not built | not measured |
-| Failed checks in the self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not built | not measured |
-| Trim cases that the self-checking bench ran | at least 16 |  |  |  |  |  | not built | not measured |
-| Trim controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not built | not measured |
-| Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
-| Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not built | not measured |
-| Routing and design-rule violations of the routed controller | at most 0 |  |  |  |  |  | not built | not measured |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 3.609 | mV | typical iload=2e-05 | 3.609 | 3.609 | model and extracted core | met |
+| Failed checks in the self-checking bench of the trim controller around the model | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
+| Trim cases that the self-checking bench ran | at least 16 | 25 |  | typical | 25 | 25 | logic in Icarus | met |
+| Trim controller outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
+| Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1933 | ns | typical | 0.1933 | 0.1933 | routed controller | met |
+| Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.102 | ns | typical | 0.102 | 0.102 | routed controller | met |
+| Routing and design-rule violations of the routed controller | at most 0 | 0 |  | typical | 0 | 0 | routed controller | met |
 | Efficiency at 40 uA, typical corner | at least 45 | 36.996 | % | typical iload=4e-05 | 36.996 | 36.996 | extracted core | missed (stretch) |
 | Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -11.294 | mV | slow_cold iload=2e-05 | -11.294 | -0.591 | extracted core | met (stretch) |
 | Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9634 | V | slow_cold iload=2e-05 | 2.9634 | 2.9831 | extracted core | met |
@@ -59,12 +59,42 @@ The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in
 | Pump cycles missed or added against the captured decisions | at most 0 | 0 |  | typical | 0 | 0 | schematic | met |
 | Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 2.3562 | ns | slow_cold | 1.3164 | 2.3562 | extracted block | met |
 | Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
-| Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 2.7617 | mV | typical, sigma of 10 samples | 2.7617 | 2.7617 | extracted block | met |
+| Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 2.727 | mV | typical, sigma of 10 samples | 2.727 | 2.727 | extracted block | met |
 | Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1599 | kOhm | slow_cold | 0.2295 | 4.1599 | extracted block | met |
 | Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
 | Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.8952 | ns | slow_cold | -0.708 | 0.8952 | extracted block | met |
 | Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.6305 | mV | typical, sigma of 10 samples | 2.6305 | 2.6305 | extracted block | met |
 | Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | logic in d_cosim | met |
+| Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold | at most 4 | 2.8111 | mV | slow_cold, sigma of 10 samples | 2.8111 | 2.8111 | extracted block | met |
+| Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, fast_hot | at most 4 | 2.7702 | mV | fast_hot, sigma of 10 samples | 2.7702 | 2.7702 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold | at most 3 | 2.6335 | mV | slow_cold, sigma of 10 samples | 2.6335 | 2.6335 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot | at most 3 | 2.6259 | mV | fast_hot, sigma of 10 samples | 2.6259 | 2.6259 | extracted block | met |
+| Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp | at least -12, at most 12 | -6.007 | mV | typical sample 3 | -6.007 | 3.06 | extracted block | met |
+| Code-8 threshold at the output of each mismatch sample, from divider mismatch alone | at least 2976, at most 3024 | 2995.1 | mV | typical sample 7 | 2995.1 | 3002.7 | extracted block | met |
+| Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero | at least 3.9 | 4.138 | V | slow_cold iload=2e-05 | 4.138 | 5.313 | model and extracted core | met |
+| Model slow-switching resistance 3 / (f C) of the flying capacitor simulated at the corner | at most 12 | 9.6252 | kOhm | fast_hot iload=2e-05 | 7.8822 | 9.6252 | model and extracted core | met |
+| Model fast-switching resistance, the part of R_OUT beyond R_SSL in quadrature | at most 15 | 10.451 | kOhm | typical iload=2e-05 | 9.6227 | 10.451 | model and extracted core | met |
+| Model output resistance, the slope of the pump's output current between 2.9 and 3.1 V | at most 15 | 13.61 | kOhm | fast_hot iload=2e-05 | 12.886 | 13.61 | model and extracted core | met |
+| Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire | at least 27, at most 35 | 34.165 | pF | slow_cold iload=2e-05 | 28.031 | 34.165 | model and extracted core | met |
+| Model comparator offset, INP minus INN at the flip, nominal devices | at least -3, at most 3 | 0.4541 | mV | slow_cold iload=2e-05 | 0.1277 | 0.4541 | model and extracted core | met |
+| Model comparator delay, from its clock rising to a resolved 1 mV decision | at most 2.5 | 2.3562 | ns | slow_cold iload=2e-05 | 1.3164 | 2.3562 | model and extracted core | met |
+| Model divider current at 3.0 V, through the selector at code 0 | at least 3, at most 5 | 4.4448 | uA | fast_hot iload=2e-05 | 3.7154 | 4.4448 | model and extracted core | met |
+| Model threshold of code 0, the output level at which tap 0 equals VREF | at least 2.869, at most 2.899 | 2.8811 | V | fast_hot iload=2e-05 | 2.8811 | 2.8841 | model and extracted core | met |
+| Model threshold of code 1, the output level at which tap 1 equals VREF | at least 2.8835, at most 2.9135 | 2.8956 | V | fast_hot iload=2e-05 | 2.8956 | 2.8986 | model and extracted core | met |
+| Model threshold of code 2, the output level at which tap 2 equals VREF | at least 2.898, at most 2.928 | 2.9102 | V | fast_hot iload=2e-05 | 2.9102 | 2.9132 | model and extracted core | met |
+| Model threshold of code 3, the output level at which tap 3 equals VREF | at least 2.9125, at most 2.9425 | 2.9248 | V | fast_hot iload=2e-05 | 2.9248 | 2.9277 | model and extracted core | met |
+| Model threshold of code 4, the output level at which tap 4 equals VREF | at least 2.927, at most 2.957 | 2.9393 | V | fast_hot iload=2e-05 | 2.9393 | 2.9422 | model and extracted core | met |
+| Model threshold of code 5, the output level at which tap 5 equals VREF | at least 2.9415, at most 2.9715 | 2.9539 | V | fast_hot iload=2e-05 | 2.9539 | 2.9567 | model and extracted core | met |
+| Model threshold of code 6, the output level at which tap 6 equals VREF | at least 2.956, at most 2.986 | 2.9684 | V | fast_hot iload=2e-05 | 2.9684 | 2.9712 | model and extracted core | met |
+| Model threshold of code 7, the output level at which tap 7 equals VREF | at least 2.9705, at most 3.0005 | 2.983 | V | fast_hot iload=2e-05 | 2.983 | 2.9857 | model and extracted core | met |
+| Model threshold of code 8, the output level at which tap 8 equals VREF | at least 2.985, at most 3.015 | 2.9976 | V | fast_hot iload=2e-05 | 2.9976 | 3.0002 | model and extracted core | met |
+| Model threshold of code 9, the output level at which tap 9 equals VREF | at least 2.9992, at most 3.0292 | 3.0118 | V | fast_hot iload=2e-05 | 3.0118 | 3.0144 | model and extracted core | met |
+| Model threshold of code 10, the output level at which tap 10 equals VREF | at least 3.0134, at most 3.0434 | 3.0261 | V | fast_hot iload=2e-05 | 3.0261 | 3.0286 | model and extracted core | met |
+| Model threshold of code 11, the output level at which tap 11 equals VREF | at least 3.0276, at most 3.0576 | 3.0403 | V | fast_hot iload=2e-05 | 3.0403 | 3.0428 | model and extracted core | met |
+| Model threshold of code 12, the output level at which tap 12 equals VREF | at least 3.0418, at most 3.0718 | 3.0546 | V | fast_hot iload=2e-05 | 3.0546 | 3.0569 | model and extracted core | met |
+| Model threshold of code 13, the output level at which tap 13 equals VREF | at least 3.056, at most 3.086 | 3.0688 | V | fast_hot iload=2e-05 | 3.0688 | 3.0711 | model and extracted core | met |
+| Model threshold of code 14, the output level at which tap 14 equals VREF | at least 3.0702, at most 3.1002 | 3.0831 | V | fast_hot iload=2e-05 | 3.0831 | 3.0853 | model and extracted core | met |
+| Model threshold of code 15, the output level at which tap 15 equals VREF | at least 3.0844, at most 3.1144 | 3.0973 | V | fast_hot iload=2e-05 | 3.0973 | 3.0995 | model and extracted core | met |
 
 <!-- results table: end -->
 
@@ -170,14 +200,14 @@ V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the p
 
 One run of the bench took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of `signoff sim`), where the regulation deck takes 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the typical run folder).
 
-The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. benches/divider_ratio.sp takes the ratios from an operating point in about 1 s a run, and the comparator's offset ramp spans +-15 mV, which brought one comparator run from 44 to 36 s. Each row ran with `signoff sim signoff/chargepump.toml comparator divider_ratio --corner CORNER --samples 10 -j 2`:
+The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, about 20 s of CPU time a run against 36 s for the whole comparator testbench, and benches/divider_ratio.sp, which takes the ratios from an operating point in about 1 s a run. Rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner. In the CI run of commit 947e732 the sigmas were:
 
 | Sigma of 10 samples | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| comparator offset_mv | 2.74 mV | 2.84 mV | 2.80 mV |
+| comparator_offset offset_mv | 2.73 mV | 2.81 mV | 2.77 mV |
 | divider_ratio vth8_mv | 2.63 mV | 2.63 mV | 2.63 mV |
 
-No sample printed the no-flip value 99. The offsets lay between -6.3 and 3.6 mV at all three corners. Each sample moved from typical to slow_cold or fast_hot by 0.36 or 0.30 mV rms, and the divider's threshold moved by +0.17 mV (slow_cold) and -2.46 mV (fast_hot) with under 0.01 mV of spread between samples.
+No sample printed the no-flip value 99, and the offsets lay between -6.0 and 3.1 mV at typical. A `signoff sim` run of the two benches at slow_cold and fast_hot (ten samples each) gave shifts from typical of +0.05 and +0.16 mV on average with 0.42 and 0.28 mV of spread between samples for the offset, and +0.17 and -2.46 mV with under 0.01 mV of spread for the code-8 threshold.
 
 ## Controller flow
 
