@@ -233,6 +233,27 @@ def deck_from_bench(bench, header, netlist):
     return "\n".join([lines[0], header, netlist] + body) + "\n"
 
 
+def flying_capacitors(netlist):
+    """Instance lines of the pump's flying capacitors (XC1 to XC3) in the netlist."""
+    found, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "pump"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and re.fullmatch(r"xc\d+", words[0].lower()) and "cap_cmim" in [word.lower() for word in words]:
+            sizes = dict(re.findall(r"\b([wl])=(\S+)", line.split(";")[0].lower()))
+            if set(sizes) != {"w", "l"}:
+                raise ModelError(f"flying capacitor without w and l: {line.strip()}")
+            found.append((words[0], sizes["w"], sizes["l"]))
+    if len(found) != STAGES:
+        raise ModelError(f"{len(found)} flying capacitors in the pump, expected {STAGES}")
+    return found
+
+
 def head(title, header, netlist):
     return "\n".join([title, header, netlist, f".include {STDCELL}", ""])
 
@@ -274,13 +295,14 @@ wrdata pump.data i(vsense) v(vout) v(ck1)
 
 
 def capacitance_deck(header, netlist):
+    flying = "\n".join(f"VFLY{stage} ramp fly{stage} 0\nXCFLY{stage} fly{stage} 0 cap_cmim w={width} l={length}"
+                       for stage, (_, width, length) in enumerate(flying_capacitors(netlist), start=1))
     return head("Capacitance on the output", header, netlist) + f"""
 * one ramp drives the flying capacitor, the load and the matching core
 VRAMP ramp 0 PWL(0 3.0 {RAMP_UP[0]} 3.0 {RAMP_UP[1]} {3.0 + RAMP} {RAMP_DOWN[0]} {3.0 + RAMP} {RAMP_DOWN[1]} 3.0)
 
-* flying capacitor of the pump
-VFLY ramp fly 0
-XCFLY fly 0 cap_cmim w=48u l=48u
+* flying capacitors of the pump, as drawn in its netlist
+{flying}
 
 * load, as the closed-loop harness draws it
 VLOAD ramp load 0
@@ -310,11 +332,11 @@ Rref refsrc vrefin 10k
 XCMP vdd 0 low vrefin tap outp outn comparator
 
 .control
-save i(vfly) i(vload) i(vcore)
+save i(vfly1) i(vfly2) i(vfly3) i(vload) i(vcore)
 tran 0.5n {RAMP_DOWN[1] + 1e-9}
 set wr_singlescale
 set wr_vecnames
-wrdata capacitance.data i(vfly) i(vload) i(vcore)
+wrdata capacitance.data i(vfly1) i(vfly2) i(vfly3) i(vload) i(vcore)
 .endc
 .end
 """
@@ -354,7 +376,8 @@ def capacitance_figures(folder):
     wave = read_wave(os.path.join(folder, "capacitance.data"))
     time = column(wave, "time")
     figures = {}
-    for name, source in (("c_fly", "vfly"), ("c_load", "vload"), ("c_core", "vcore")):
+    sources = [(f"c_fly{stage}", f"vfly{stage}") for stage in range(1, STAGES + 1)]
+    for name, source in sources + [("c_load", "vload"), ("c_core", "vcore")]:
         figures[name] = ramp_capacitance(time, column(wave, f"i({source})"))
         if not figures[name] > 0:
             raise ModelError(f"{name} is {figures[name]:g} F")
@@ -420,7 +443,8 @@ def main():
     output = simulate(folder, "divider", deck_from_bench("benches/divider_ratio.sp", header, netlist), static=True)
     divider = printed(output, ["current_ua"] + [f"ratio{tap}" for tap in range(16)])
 
-    r_ssl = STAGES / (F_CLK * capacitance["c_fly"])
+    # Each stage's plate adds 1 / (f C) to the slow-switching limit
+    r_ssl = sum(1 / (F_CLK * capacitance[f"c_fly{stage}"]) for stage in range(1, STAGES + 1))
     figures = {
         "v_oc": pump["v_oc"],
         "r_ssl": r_ssl,
@@ -451,7 +475,8 @@ def main():
         print(f"vth{tap}_v = {figures['vref'] / figures[f'ratio{tap}']:.6f}")
     print(f"pump_high_ua = {1e6 * pump['i_high']:.3f}")
     print(f"pump_low_ua = {1e6 * pump['i_low']:.3f}")
-    print(f"c_fly_pf = {1e12 * capacitance['c_fly']:.4f}")
+    for stage in range(1, STAGES + 1):
+        print(f"c_fly{stage}_pf = {1e12 * capacitance[f'c_fly{stage}']:.4f}")
     print(f"c_load_pf = {1e12 * capacitance['c_load']:.4f}")
     print(f"c_core_pf = {1e12 * capacitance['c_core']:.4f}")
     print(f"c_pump_pf = {1e12 * pump['c_pump']:.4f}")

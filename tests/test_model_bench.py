@@ -88,6 +88,38 @@ class TwoLevelFit(unittest.TestCase):
             model_bench.split_resistance(3e3, 3e3)
 
 
+class FlyingCapacitors(unittest.TestCase):
+    PUMP = """* pump
+.subckt other A B
+XC1 A B cap_cmim w=9u l=9u
+.ends
+.subckt pump VDD VSS CK1 CK2 VOUT
+XC1 N1 CK1 cap_cmim w=48u l=48u
+XC2 N2 CK2 cap_cmim w=58u l=58u ; 5.0 pF, w=1u in a comment
+XC3 N3 CK1 cap_cmim l=26u w=52u
+CB1 CK1 VSS 60f
+.ends pump
+"""
+
+    def test_sizes_of_the_pump_alone(self):
+        print("flying capacitors: three unequal plates of the pump, none of another cell")
+        self.assertEqual(model_bench.flying_capacitors(self.PUMP),
+                         [("XC1", "48u", "48u"), ("XC2", "58u", "58u"), ("XC3", "52u", "26u")])
+
+    def test_wrong_count_or_size_fails(self):
+        print("flying capacitors: a missing plate or a plate without l fails")
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.flying_capacitors(self.PUMP.replace("XC3 N3 CK1 cap_cmim l=26u w=52u\n", ""))
+        with self.assertRaises(model_bench.ModelError):
+            model_bench.flying_capacitors(self.PUMP.replace("l=26u ", ""))
+
+    def test_deck_holds_each_plate(self):
+        print("flying capacitors: the capacitance deck ramps each plate on its own source")
+        deck = model_bench.capacitance_deck("* header", self.PUMP)
+        self.assertIn("XCFLY2 fly2 0 cap_cmim w=58u l=58u", deck)
+        self.assertIn("XCFLY3 fly3 0 cap_cmim w=52u l=26u", deck)
+
+
 class RampCapacitance(unittest.TestCase):
     def test_resistive_current_drops_out(self):
         print("31 pF beside a 750 kOhm divider reads 31 pF from the two ramps")

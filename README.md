@@ -168,7 +168,7 @@ The command bench `model` (scripts/model_bench.py) writes that file at each corn
 | Figure | How it is simulated |
 |---|---|
 | v_oc_v, r_out_kohm | pump with the real skip_driver, pumping every cycle, output held through 100 Ohm at 3.1 V and then 2.9 V; the mean output current over ten whole cycles at each level gives R_OUT as the slope and V_OC as the level of zero current on that line |
-| r_ssl_kohm, r_fsl_kohm | R_SSL = 3 / (f C_fly), with C_fly of one 48 um cap_cmim ramped at the corner; R_FSL = sqrt(R_OUT^2 - R_SSL^2), and the bench fails when R_SSL is not below R_OUT |
+| r_ssl_kohm, r_fsl_kohm | R_SSL is the sum of 1 / (f C) over the three flying capacitors, each ramped at the corner with the sizes that the pump netlist gives; R_FSL = sqrt(R_OUT^2 - R_SSL^2), and the bench fails when R_SSL is not below R_OUT |
 | c_total_pf | the four 70.7 um cap_cmim of the load, the divider with the selector and the comparator in reset and the 60 fF wire estimate, and the idle pump after it has pumped, each from a 100 mV ramp up and down |
 | offset_mv, delay_ns | benches/comparator.sp on the comparator alone (offset and resolve time at 1 mV) |
 | i_div_ua, vth0_v to vth15_v | benches/divider_ratio.sp, an operating point at 3.0 V with the selector and the comparator as the load; vthK_v = VREF / ratio K |
