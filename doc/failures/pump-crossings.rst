@@ -147,7 +147,7 @@ while CK1 already drives two plates. At 0.4 um, CTM2 keeps the conductance
 that it had at 8 um and 0.45 um.
 
 The pump bench was run at every corner with the following commands, and you
-can repeat them from the worktree:
+can repeat them from the project's root:
 
 .. code-block:: sh
 
