@@ -816,7 +816,8 @@ Known shortfalls
 ----------------
 
 - The efficiency at 40 uA is 37.0 % against the 45 % stretch row (see Supply current and efficiency).
-- At four crossings of the specification's ranges (`make crossings`) every block row is met, but three with thin margins: the pump's open-circuit output is 3.916 V at ff, 1.08 V and 85 C (row 3.9 V), its output resistance 11.83 kOhm at ss MOS with bcs capacitors (row 12 kOhm), and its current into 3.0 V 208.3 uA at fast_hot (row 216 uA, pump testbench on the schematic). The pump cannot gain on one of these without losing on another.
+- At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic. These stand in signoff/pending. The tap lag stays within -0.783 and 0.701 ns there.
+- The pump's open-circuit output at slow_cold is 3.912 V against its 3.9 V row, 12 mV of margin.
 - A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the valley dips by about 140 mV, and it recovers with a time constant of about 0.5 us (line bench, slow_cold).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.
 

@@ -96,7 +96,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.
      - major
      - No fault is aimed at model_agreement. The layout fault swaps two tap lines of the selector, which LVS sees.
-     - fault tap_lines_swapped in the selector's configuration (LVS), and in the macro's configuration the faults pump_flying_capacitor_small (row pump_open_circuit at slow_cold, 3.835 V against 3.9 V when the patch was applied by hand to a copy of the pump before its resize for the crossings), driver_output_stage_small (row driver_edges, 2.84 ns against 1.5 ns at typical) and keep_bit_on_high_decide (row logic_bench, 900 failed checks). The figures come from runs by hand on patched copies, and signoff's faults check caught all four in the CI run of commit 947e732 (three in the macro's configuration and tap_lines_swapped in the selector's).
+     - fault tap_lines_swapped in the selector's configuration (LVS), and in the macro's configuration the faults pump_flying_capacitor_small (row pump_open_circuit at slow_cold, 3.835 V against 3.9 V when the patch was applied by hand to a copy), driver_output_stage_small (row driver_edges, 2.84 ns against 1.5 ns at typical) and keep_bit_on_high_decide (row logic_bench, 900 failed checks). The figures come from runs by hand on patched copies, and signoff's faults check caught all four in the CI run of commit 947e732 (three in the macro's configuration and tap_lines_swapped in the selector's).
    * - 15
      - Pre-trim sigma had little margin, and extraction redraws the samples. A ten-sample sigma of 28.0 mV is uncertain by about 23 %, and at a true 28 mV it passes 35 mV with a probability near 12 %.
      - major

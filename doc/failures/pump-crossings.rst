@@ -297,3 +297,23 @@ no longer applies, because it names the old XC3 line. With XC3 at 52 um by
 26 um, a scratch run at slow_cold gave -4.4 uA at 3.9 V and 6.2 uA at 3.8 V,
 an open-circuit level near 3.86 V, so the fault still fails
 pump_open_circuit once the patch is written for the new line.
+
+Outcome in the closed loop
+--------------------------
+
+The resized pump passed every block row, but the whole CI run of commit
+327a511 (extracted core) gave no load-step figure at slow_cold. Without load
+a skip cycle now lasted about 0.8 us, so the no-load window from 0.05 to
+1.4 us held only one. With the load step moved to 2.5 us in a scratch run, the
+window held enough cycles, and the no-load drift read 23.3 mV against +-5 mV
+(`signoff sim signoff/chargepump.toml load_step --corner slow_cold`). The
+waveform showed why: the first pump cycle after the long idle pulled VOUT
+down from 2.994 to 2.972 V before the next cycles lifted it, while the
+steady valleys later in the window lay at 2.994 to 2.996 V. The stage nodes
+sag while the pump idles, and the first transfer runs backwards through the
+output CTM.
+
+The pump was therefore returned to its earlier sizes, and both crossing rows
+stand in signoff/pending with this single recorded attempt. A resized pump
+must be judged on the no-load window at slow_cold as well as on the pump
+testbench, because the pump testbench's idle check does not see this dip.

@@ -98,7 +98,7 @@ The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in
 
 <!-- results table: end -->
 
-The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst), and every row of the project's own on a block is met there. The tightest are the pump's open-circuit level (3.916 V at fast_low_supply against at least 3.9 V), its output resistance (11.83 kOhm at slow_mos_fast_passives against at most 12 kOhm) and the tap lag (-0.783 ns at fast_mos_slow_passives against +-1 ns). The pump and the divider's speed-up capacitors were resized for these crossings (doc/failures, "Open-circuit level and output resistance at the crossings" and "Divider tap lag left the window at the crossings").
+The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst). The pump misses its open-circuit row at fast_low_supply (3.854 V) and its output resistance row at slow_mos_fast_passives (13.84 kOhm), and these two stand in signoff/pending. A resized pump met both, but it was withdrawn because its first cycle after a long idle pulled the output down by 22 mV at slow_cold (doc/failures, "Open-circuit level and output resistance at the crossings"). The divider's speed-up capacitors were re-split for the crossings, and the tap lag now lies within -0.783 and 0.701 ns at the three corners and the four crossings ("Divider tap lag left the window at the crossings").
 
 ## Running it
 
