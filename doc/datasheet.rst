@@ -149,7 +149,7 @@ Corners
 Results
 -------
 
-The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of this revision on this machine, with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
+The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit c14ef5b on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
 .. results table: begin
 
@@ -165,70 +165,70 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - Status
    * - Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load
      - at least -50, at most 50
-     - -39.297
+     - -40.69
      - mV
-     - slow_cold iload=4e-05 sample 7
+     - fast_hot iload=4e-05 sample 8
      - extracted core
      - met
    * - Pre-trim valley sigma with the untrimmed code at 40 uA
      - at most 35
-     - 18.37
+     - 17.331
      - mV
      - typical iload=4e-05, sigma of 10 samples
      - extracted core
      - met
    * - Peak-to-peak output ripple at 1.32 V and 40 uA
      - at most 200
-     - 106.12
+     - 106.13
      - mV
      - slow_cold iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA
      - at most 3
-     - 1.3371
+     - 1.317
      - us
      - slow_cold iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Valley change for a load step from 0 to 40 uA
      - at least -40, at most 40
-     - -27.72
+     - -28.132
      - mV
-     - fast_hot iload=4e-05
+     - typical iload=4e-05
      - extracted core
      - met
    * - Supply current with a 20 uA load
      - at most 300
-     - 199.16
+     - 195.46
      - uA
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, typical corner
      - at least 2.95, at most 3.05
-     - 2.9851
+     - 2.9848
      - V
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, every corner
      - at least 2.95, at most 3.05
-     - 2.9794
+     - 2.979
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V
      - at least -15, at most 15
-     - 12.584
+     - 12.583
      - mV
      - typical
      - extracted core
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     - 3.609
+     - 3.866
      - mV
      - typical iload=2e-05
      - model and extracted core
@@ -277,28 +277,28 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Efficiency at 40 uA, typical corner
      - at least 45
-     - 36.996
+     - 36.988
      - %
      - typical iload=4e-05
      - extracted core
      - missed (stretch)
    * - Valley change across the supply range 1.08 to 1.32 V at 20 uA
      - at least -20, at most 20
-     - -11.294
+     - -8.496
      - mV
      - slow_cold iload=2e-05
      - extracted core
      - met (stretch)
    * - Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run
      - at least 2.95, at most 3.05
-     - 2.9634
+     - 2.9656
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Last minus first valley of the no-load window before the load step
      - at least -5, at most 5
-     - 1.305
+     - 1.181
      - mV
      - fast_hot iload=4e-05
      - extracted core
@@ -410,14 +410,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Lag of the tap behind a 1.64 mV/ns output ramp, worst code
      - at least -1, at most 1
-     - 0.8952
+     - 0.701
      - ns
      - slow_cold
      - extracted block
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone
      - at most 3
-     - 2.6305
+     - 2.0434
      - mV
      - typical, sigma of 10 samples
      - extracted block
@@ -445,30 +445,30 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold
      - at most 3
-     - 2.6335
+     - 2.0425
      - mV
      - slow_cold, sigma of 10 samples
      - extracted block
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot
      - at most 3
-     - 2.6259
+     - 2.0362
      - mV
      - fast_hot, sigma of 10 samples
      - extracted block
      - met
    * - Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp
      - at least -12, at most 12
-     - -6.007
+     - -6.2418
      - mV
-     - typical sample 3
+     - slow_cold sample 3
      - extracted block
      - met
    * - Code-8 threshold at the output of each mismatch sample, from divider mismatch alone
      - at least 2976, at most 3024
-     - 2995.1
+     - 2993.9
      - mV
-     - typical sample 7
+     - fast_hot sample 7
      - extracted block
      - met
    * - Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero
@@ -478,7 +478,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - slow_cold iload=2e-05
      - model and extracted core
      - met
-   * - Model slow-switching resistance 3 / (f C) of the flying capacitor simulated at the corner
+   * - Model slow-switching resistance, the sum of 1 / (f C) over the three flying capacitors simulated at the corner
      - at most 12
      - 9.6252
      - kOhm
@@ -501,7 +501,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire
      - at least 27, at most 35
-     - 34.165
+     - 34.16
      - pF
      - slow_cold iload=2e-05
      - model and extracted core
@@ -645,7 +645,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
 Pre-trim and post-trim figures
 ------------------------------
 
-The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the same CI run on the extracted core, which draws the same mismatch in the search and in the check.
+The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit c14ef5b on the extracted core, which draws the same mismatch in the search and in the check.
 
 .. list-table::
    :header-rows: 1
@@ -654,13 +654,13 @@ The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated se
      - Value
      - Source
    * - Pre-trim valley sigma at 40 uA, typical
-     - 18.4 mV (limit 35 mV)
+     - 17.3 mV (limit 35 mV)
      - trim bench, 10 samples, extracted core
    * - Pre-trim valley range at 40 uA, typical
-     - 2947.5 to 3005.0 mV
+     - 2950.1 to 3001.5 mV
      - trim bench, 10 samples, extracted core
    * - Post-trim valley error, worst single valley of a window
-     - -39.3 to +13.1 mV (limit +-50 mV)
+     - -40.7 to +14.6 mV (limit +-50 mV)
      - trim bench, 10 samples at each of three corners, no load and 40 uA, extracted core
    * - Untrimmed valley at 20 uA
      - 2.979 to 2.985 V
@@ -689,12 +689,12 @@ The pre-trim sigma splits by device family as follows (`make sigma-study`, ten f
    * - capacitors
      - 0.04 mV
 
-The root sum of squares is 22.8 mV. The comparator's offset (2.76 mV at its input in the comparator_offset_sigma row, about 14 mV at the output) is the largest known part of the lv MOS term, and the rest of that term has not been split further. Each family's ten seeds are a fresh draw, and a ten-sample sigma is uncertain by about 23 %, so the all-family row (18.4 mV) and the sum of the families differ within that uncertainty.
+The root sum of squares is 22.8 mV. The comparator's offset (2.73 mV at its input in the comparator_offset_sigma row, about 14 mV at the output) is the largest known part of the lv MOS term, and the rest of that term has not been split further. Each family's ten seeds are a fresh draw, and a ten-sample sigma is uncertain by about 23 %, so the all-family row (17.3 mV in the CI run of commit c14ef5b) and the sum of the families differ within that uncertainty. The study ran before the divider's bottom capacitors were re-split; the re-split changed the divider's layout and so the order of its extracted devices, which draw other mismatch from the same seeds, and the divider's ten-sample sigma moved from 2.63 to 2.04 mV at the code-8 threshold (comparator_offset and divider_ratio sample rows).
 
 Supply current and efficiency
 -----------------------------
 
-The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency bench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 947e732 at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us.
+The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency bench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit c14ef5b at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us.
 
 .. list-table::
    :header-rows: 1
@@ -708,11 +708,11 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - at least 45 %, missed
      - efficiency bench
    * - Valley change from 1.08 to 1.32 V at 20 uA (stretch)
-     - -11.3 mV at slow_cold, -1.8 mV at typical, -0.6 mV at fast_hot
+     - -8.5 mV at slow_cold, +0.5 mV at typical, +2.0 mV at fast_hot
      - within +-20 mV, met
      - line bench
    * - Supply current at 20 uA
-     - 199.2 uA
+     - 195.5 uA
      - at most 300 uA, met
      - supply bench
 
@@ -724,7 +724,7 @@ The specification states the efficiency at 40 uA and the line regulation as stre
    * - pump
      - 56.8 uA
    * - skip_driver (CK1 and CK2 drivers, skip latch)
-     - 221.3 uA
+     - 221.4 uA
    * - comparator
      - 37.4 uA
    * - rest (divider, selector, buffers)
@@ -783,14 +783,55 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
      - 2.8841, 3.0002, 3.0994 V
      - 2.8811, 2.9976, 3.0973 V
 
-The figures come from the model bench of the CI run of commit 947e732 (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.61 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The testbench's load sink draws about 24.5 uA when set to 20 uA, while the model drains exactly 20 uA, which accounts for most of that difference.
+The figures come from the model bench of the CI run of commit c14ef5b (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.87 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The testbench's load sink draws about 24.5 uA when set to 20 uA, while the model drains exactly 20 uA, which accounts for most of that difference.
 
-MODEL_TRIM_SUMMARY
+The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit c14ef5b. Each instance draws its offset and threshold at typical from those samples (sigma 2.73 mV at the comparator's input, 2.04 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Mean
+     - Sigma
+     - Range
+   * - typical
+     - no load
+     - +5.9 mV
+     - 4.3 mV
+     - -2.3 to +13.3 mV
+   * - typical
+     - 40 uA
+     - -14.3 mV
+     - 4.1 mV
+     - -21.6 to -7.2 mV
+   * - slow_cold
+     - no load
+     - +6.0 mV
+     - 4.8 mV
+     - -5.2 to +17.3 mV
+   * - slow_cold
+     - 40 uA
+     - -11.2 mV
+     - 7.3 mV
+     - -22.9 to +10.2 mV
+   * - fast_hot
+     - no load
+     - +2.3 mV
+     - 4.8 mV
+     - -8.1 to +12.2 mV
+   * - fast_hot
+     - 40 uA
+     - -19.8 mV
+     - 4.5 mV
+     - -27.9 to -10.0 mV
+
+No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). At slow_cold and 40 uA, 46 instances whose no-load valley lies 12 to 17 mV above 3.000 V settle into a regular skip pattern whose loaded valleys lie about 6 mV below their no-load valley, against 17 to 19 mV for the other 454 instances. This is the small second group at +5 to +10 mV in the plot; the model's waveforms of one such instance and of one of the other group were plotted, and both show single pump cycles at a steady spacing, and the cause of the smaller droop has not been traced further. The model's loaded errors are smaller than those of the trim bench on the transistors (down to -40.7 mV), because its load is exactly 40 uA while the testbench's sink draws 46.9 uA, and because the trim bench's loaded window falls while the tap string still relaxes.
 
 Controller
 ----------
 
-trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit 947e732 it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
+trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit c14ef5b it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -818,14 +859,14 @@ Known shortfalls
 - The efficiency at 40 uA is 37.0 % against the 45 % stretch row (see Supply current and efficiency).
 - At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic. These stand in signoff/pending. The tap lag stays within -0.783 and 0.701 ns there.
 - The pump's open-circuit output at slow_cold is 3.912 V against its 3.9 V row, 12 mV of margin.
-- A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the valley dips by about 140 mV, and it recovers with a time constant of about 0.5 us (line bench, slow_cold).
+- A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the lowest valley after the step lies 112 mV below the lowest before it, and the valley recovers to within 12 mV of its level before the step by 2.5 us, a time constant of about 0.6 us (line bench, slow_cold, extracted core, CI run of commit c14ef5b).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.
 
 
 Plots
 -----
 
-The regulation, start-up, load-step, trim-check and post-trim plots come from the waveforms and values of the CI run of commit e643bc2 (extracted core), whose circuits are the ones described here. The trim search comes from a single `signoff sim signoff/chargepump.toml cosim --corner typical` run of this revision (extracted core), because the earlier CI run kept no waveform of it. All are drawn by scripts/plot_datasheet.py.
+Every plot below comes from the waveforms and values of the CI run of commit c14ef5b on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
 
 .. image:: plots/regulation_corners.png
 .. image:: plots/settle_slow_cold.png
@@ -833,8 +874,7 @@ The regulation, start-up, load-step, trim-check and post-trim plots come from th
 .. image:: plots/trim_check_typical.png
 .. image:: plots/trim_search_typical.png
 .. image:: plots/post_trim_samples.png
-
-The distribution of the 500 model instances is not plotted, because the make target that trims them is not built yet.
+.. image:: plots/model_trim.png
 
 Layout
 ------

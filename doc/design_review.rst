@@ -76,7 +76,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - Nothing defined when a search starts. A search started by TEST ends in 640 ns, before a tester supply settles, and a second TEST pulse is never seen by the stopped clock, so DONE stays high with a stale code.
      - major
      - RST_N low clears DONE and the search state, and a search starts on the first controller clock after RST_N rises with TEST high. The tester pulses RST_N after the forced level settles, before every search.
-     - cosim and trim benches (reset released after settling), controller smoke bench with a second search, and rows logic_bench and logic_bench_cases (the self-checking testbench around the model, with a second and a third search after new RST_N pulses and TEST falling mid-search; 25 cases and 0 failed checks in the CI run of commit 947e732)
+     - cosim and trim benches (reset released after settling), controller smoke bench with a second search, and rows logic_bench and logic_bench_cases (the self-checking testbench around the model, with a second and a third search after new RST_N pulses and TEST falling mid-search; 25 cases and 0 failed checks in the CI run of commit c14ef5b)
    * - A2
      - No bench reported device stress. At fast_hot the top pump node can overshoot to about 3.9 V at the next CK1 rise, above the 3.3 V limit of sg13_hv, across gate-driver devices whose bulk is the substrate.
      - major
@@ -96,7 +96,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.
      - major
      - No fault is aimed at model_agreement. The layout fault swaps two tap lines of the selector, which LVS sees.
-     - fault tap_lines_swapped in the selector's configuration (LVS), and in the macro's configuration the faults pump_flying_capacitor_small (row pump_open_circuit at slow_cold, 3.835 V against 3.9 V when the patch was applied by hand to a copy), driver_output_stage_small (row driver_edges, 2.84 ns against 1.5 ns at typical) and keep_bit_on_high_decide (row logic_bench, 900 failed checks). The figures come from runs by hand on patched copies, and signoff's faults check caught all four in the CI run of commit 947e732 (three in the macro's configuration and tap_lines_swapped in the selector's).
+     - fault tap_lines_swapped in the selector's configuration (LVS), and in the macro's configuration the faults pump_flying_capacitor_small (row pump_open_circuit at slow_cold, 3.835 V against 3.9 V when the patch was applied by hand to a copy), driver_output_stage_small (row driver_edges, 2.84 ns against 1.5 ns at typical) and keep_bit_on_high_decide (row logic_bench, 900 failed checks). The figures come from runs by hand on patched copies, and signoff's faults check caught all four in the CI run of commit c14ef5b (three in the macro's configuration and tap_lines_swapped in the selector's).
    * - 15
      - Pre-trim sigma had little margin, and extraction redraws the samples. A ten-sample sigma of 28.0 mV is uncertain by about 23 %, and at a true 28 mV it passes 35 mV with a probability near 12 %.
      - major
@@ -111,7 +111,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - The 500-instance model trim had no corner parameters from CI, so the make target would have had to simulate outside CI or type in numbers.
      - minor
      - The model bench prints its parameters at every corner, and the comparator and divider benches run fixed-seed samples.
-     - model bench rows model_v_oc to model_vth_15 at every corner, rows comparator_offset_sigma and divider_ratio_sigma with their slow_cold and fast_hot companions, rows comparator_offset_each and divider_vth8_each, which list every sample at every corner in the run's values, and `make model-trim` (sweeps/model_trim.rst), which reads them from a CI run
+     - model bench rows model_v_oc to model_vth_15 at every corner, rows comparator_offset_sigma and divider_ratio_sigma with their slow_cold and fast_hot companions, rows comparator_offset_each and divider_vth8_each, which list every sample at every corner in the run's values, and `make model-trim` (sweeps/model_trim.rst), which reads them from a CI run (on the values of the CI run of commit c14ef5b, 0 of 3000 checks of 500 instances outside +-50 mV)
    * - 18
      - The line testbench ran both supplies in one deck with alterparam and reset. In the second run the d_cosim controller's outputs stayed at zero, SEL was 0000, and the valley fell by about 115 mV, a false line figure.
      - major

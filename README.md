@@ -21,32 +21,32 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 ## Results
 
-The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of this revision (`.ci/run` on a fresh clone, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells). Rows marked "not measured" have no testbench yet and stand in signoff/pending.
+The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of commit c14ef5b (`.ci/run` on a fresh clone, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells). Rows marked "not measured" have no testbench yet and stand in signoff/pending.
 
 <!-- results table: begin -->
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -39.297 | mV | slow_cold iload=4e-05 sample 7 | -39.297 | 13.06 | extracted core | met |
-| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 18.37 | mV | typical iload=4e-05, sigma of 10 samples | 18.37 | 18.37 | extracted core | met |
-| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 106.12 | mV | slow_cold iload=4e-05 vdd=1.32 | 74.385 | 106.12 | extracted core | met |
-| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.3371 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 1.0569 | 1.3371 | extracted core | met |
-| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -27.72 | mV | fast_hot iload=4e-05 | -27.72 | -20.541 | extracted core | met |
-| Supply current with a 20 uA load | at most 300 | 199.16 | uA | typical iload=2e-05 | 199.16 | 199.16 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9851 | V | typical iload=2e-05 | 2.9851 | 2.9851 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9794 | V | slow_cold iload=2e-05 | 2.9794 | 2.9851 | extracted core | met |
-| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 12.584 | mV | typical | 12.584 | 12.584 | extracted core | met |
-| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 3.609 | mV | typical iload=2e-05 | 3.609 | 3.609 | model and extracted core | met |
+| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -40.69 | mV | fast_hot iload=4e-05 sample 8 | -40.69 | 14.577 | extracted core | met |
+| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 17.331 | mV | typical iload=4e-05, sigma of 10 samples | 17.331 | 17.331 | extracted core | met |
+| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 106.13 | mV | slow_cold iload=4e-05 vdd=1.32 | 74.383 | 106.13 | extracted core | met |
+| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.317 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.9567 | 1.317 | extracted core | met |
+| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -28.132 | mV | typical iload=4e-05 | -28.132 | -20.343 | extracted core | met |
+| Supply current with a 20 uA load | at most 300 | 195.46 | uA | typical iload=2e-05 | 195.46 | 195.46 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9848 | V | typical iload=2e-05 | 2.9848 | 2.9848 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.979 | V | slow_cold iload=2e-05 | 2.979 | 2.9848 | extracted core | met |
+| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 12.583 | mV | typical | 12.583 | 12.583 | extracted core | met |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 3.866 | mV | typical iload=2e-05 | 3.866 | 3.866 | model and extracted core | met |
 | Failed checks in the self-checking bench of the trim controller around the model | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Trim cases that the self-checking bench ran | at least 16 | 25 |  | typical | 25 | 25 | logic in Icarus | met |
 | Trim controller outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1933 | ns | typical | 0.1933 | 0.1933 | routed controller | met |
 | Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.102 | ns | typical | 0.102 | 0.102 | routed controller | met |
 | Routing and design-rule violations of the routed controller | at most 0 | 0 |  | typical | 0 | 0 | routed controller | met |
-| Efficiency at 40 uA, typical corner | at least 45 | 36.996 | % | typical iload=4e-05 | 36.996 | 36.996 | extracted core | missed (stretch) |
-| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -11.294 | mV | slow_cold iload=2e-05 | -11.294 | -0.591 | extracted core | met (stretch) |
-| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9634 | V | slow_cold iload=2e-05 | 2.9634 | 2.9831 | extracted core | met |
-| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | 1.305 | mV | fast_hot iload=4e-05 | 1.305 | 1.305 | extracted core | met |
+| Efficiency at 40 uA, typical corner | at least 45 | 36.988 | % | typical iload=4e-05 | 36.988 | 36.988 | extracted core | missed (stretch) |
+| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -8.496 | mV | slow_cold iload=2e-05 | -8.496 | 2.031 | extracted core | met (stretch) |
+| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9656 | V | slow_cold iload=2e-05 | 2.9656 | 2.9852 | extracted core | met |
+| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | 1.181 | mV | fast_hot iload=4e-05 | 1.181 | 1.181 | extracted core | met |
 | Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.9124 | V | slow_cold | 3.9124 | 3.9124 | schematic | met |
 | Pump output resistance from two held output levels | at most 12 | 11.65 | kOhm | slow_cold | 11.65 | 11.65 | schematic | met |
 | Pump current into 3.0 V | at least 65 | 88.191 | uA | slow_cold | 88.191 | 88.191 | schematic | met |
@@ -62,20 +62,20 @@ The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 2.727 | mV | typical, sigma of 10 samples | 2.727 | 2.727 | extracted block | met |
 | Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1599 | kOhm | slow_cold | 0.2295 | 4.1599 | extracted block | met |
 | Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
-| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.8952 | ns | slow_cold | -0.708 | 0.8952 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.6305 | mV | typical, sigma of 10 samples | 2.6305 | 2.6305 | extracted block | met |
+| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.701 | ns | slow_cold | -0.6327 | 0.701 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.0434 | mV | typical, sigma of 10 samples | 2.0434 | 2.0434 | extracted block | met |
 | Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | logic in d_cosim | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold | at most 4 | 2.8111 | mV | slow_cold, sigma of 10 samples | 2.8111 | 2.8111 | extracted block | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, fast_hot | at most 4 | 2.7702 | mV | fast_hot, sigma of 10 samples | 2.7702 | 2.7702 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold | at most 3 | 2.6335 | mV | slow_cold, sigma of 10 samples | 2.6335 | 2.6335 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot | at most 3 | 2.6259 | mV | fast_hot, sigma of 10 samples | 2.6259 | 2.6259 | extracted block | met |
-| Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp | at least -12, at most 12 | -6.007 | mV | typical sample 3 | -6.007 | 3.06 | extracted block | met |
-| Code-8 threshold at the output of each mismatch sample, from divider mismatch alone | at least 2976, at most 3024 | 2995.1 | mV | typical sample 7 | 2995.1 | 3002.7 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold | at most 3 | 2.0425 | mV | slow_cold, sigma of 10 samples | 2.0425 | 2.0425 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot | at most 3 | 2.0362 | mV | fast_hot, sigma of 10 samples | 2.0362 | 2.0362 | extracted block | met |
+| Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp | at least -12, at most 12 | -6.2418 | mV | slow_cold sample 3 | -6.2418 | 3.4813 | extracted block | met |
+| Code-8 threshold at the output of each mismatch sample, from divider mismatch alone | at least 2976, at most 3024 | 2993.9 | mV | fast_hot sample 7 | 2993.9 | 3003.6 | extracted block | met |
 | Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero | at least 3.9 | 4.138 | V | slow_cold iload=2e-05 | 4.138 | 5.313 | model and extracted core | met |
-| Model slow-switching resistance 3 / (f C) of the flying capacitor simulated at the corner | at most 12 | 9.6252 | kOhm | fast_hot iload=2e-05 | 7.8822 | 9.6252 | model and extracted core | met |
+| Model slow-switching resistance, the sum of 1 / (f C) over the three flying capacitors simulated at the corner | at most 12 | 9.6252 | kOhm | fast_hot iload=2e-05 | 7.8822 | 9.6252 | model and extracted core | met |
 | Model fast-switching resistance, the part of R_OUT beyond R_SSL in quadrature | at most 15 | 10.451 | kOhm | typical iload=2e-05 | 9.6227 | 10.451 | model and extracted core | met |
 | Model output resistance, the slope of the pump's output current between 2.9 and 3.1 V | at most 15 | 13.61 | kOhm | fast_hot iload=2e-05 | 12.886 | 13.61 | model and extracted core | met |
-| Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire | at least 27, at most 35 | 34.165 | pF | slow_cold iload=2e-05 | 28.031 | 34.165 | model and extracted core | met |
+| Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire | at least 27, at most 35 | 34.16 | pF | slow_cold iload=2e-05 | 28.028 | 34.16 | model and extracted core | met |
 | Model comparator offset, INP minus INN at the flip, nominal devices | at least -3, at most 3 | 0.4541 | mV | slow_cold iload=2e-05 | 0.1277 | 0.4541 | model and extracted core | met |
 | Model comparator delay, from its clock rising to a resolved 1 mV decision | at most 2.5 | 2.3562 | ns | slow_cold iload=2e-05 | 1.3164 | 2.3562 | model and extracted core | met |
 | Model divider current at 3.0 V, through the selector at code 0 | at least 3, at most 5 | 4.4448 | uA | fast_hot iload=2e-05 | 3.7154 | 4.4448 | model and extracted core | met |
@@ -137,15 +137,31 @@ The controller testbench (`python3 scripts/logic_bench.py`, bench logic_bench) c
 
 The testbench prints `cases = 25` and `failures = 0` on the controller (`signoff sim signoff/chargepump.toml logic_bench --corner typical --samples 0`). The reset test (`python3 scripts/reset_test.py`, bench reset_test) starts the controller with every register unknown, pulses RST_N, runs a search and changes TEST and TRIM, and counts the output bits that are X or Z at any time from 1 ns into the reset pulse. It prints `unknown_outputs = 0`. The tests in tests/test_logic_benches.py apply both scripts to copies of the controller with a register left out of the reset and with other slips. Both benches together take about 0.5 s of CPU time.
 
-`make model-trim` trims 500 model instances and writes sweeps/model_trim.rst and doc/plots/model_trim.png. It reads every block figure of the model at each corner from the spec/values.csv of a CI run (`MODEL_TRIM_VALUES`, by default build/signoff/chargepump/spec/values.csv), and the comparator offset and code-8 threshold of each instance are drawn with seed 1 from the fixed-seed samples of the same run. Each instance is trimmed at typical with the controller RTL in test mode and then run closed-loop with its fused code at typical, slow_cold and fast_hot, at no load and at 40 uA, in one Icarus run. The plot needs matplotlib on `PYTHONPATH`. The target exits non-zero when any instance misses the specification's +-50 mV, after it has written the report. On the test input tests/cases/model_trim_values.csv (made-up figures) it took 21 s of wall time and 36 s of CPU time on two jobs. Note that the sample rows must list each sample in values.csv, so a row with a statistic (such as sigma) does not serve, and the script stops with a message that says so.
+`make model-trim` trims 500 model instances and writes sweeps/model_trim.rst and doc/plots/model_trim.png. It reads every block figure of the model at each corner from the spec/values.csv of a CI run (`MODEL_TRIM_VALUES`, by default build/signoff/chargepump/spec/values.csv), and the comparator offset and code-8 threshold of each instance are drawn with seed 1 from the fixed-seed samples of the same run. Each instance is trimmed at typical with the controller RTL in test mode and then run closed-loop with its fused code at typical, slow_cold and fast_hot, at no load and at 40 uA, in one Icarus run. The plot needs matplotlib on `PYTHONPATH`. The target exits non-zero when any instance misses the specification's +-50 mV, after it has written the report. On the test input tests/cases/model_trim_values.csv (made-up figures) it took 21 s of wall time and 36 s of CPU time on two jobs. Note that the sample rows must list each sample in values.csv, so a row with a statistic (such as sigma) does not serve, and the script stops with a message that says so. On the values of the CI run of commit c14ef5b it took 19 s of wall time and 36 s of CPU time, and 0 of the 3000 checks (500 instances, three corners, two loads) fell outside +-50 mV; the post-trim error of the model lay between -27.9 and +17.3 mV (sweeps/model_trim.rst and the datasheet's section on the real-number model).
 
 ## Simulation cost
 
-The results table below is still that of the CI run of commit e643bc2. This revision adds the model bench, the controller's testbench and reset test, the OpenROAD flow of the controller, the offset and ratio sigma rows at slow_cold and fast_hot, and three planted faults, and no CI run has been made of it yet. Their figures come from single `signoff sim` runs: model_agreement +3.61 mV at typical, logic_bench 0 failures in 25 cases, reset_test 0 unknown outputs, flow slack 0.193 ns (slow) and 0.102 ns (fast) with 0 violations, comparator offset sigma 2.74, 2.84 and 2.80 mV and divider ratio sigma 2.63 mV at typical, slow_cold and fast_hot. Their CPU cost was measured one run at a time: the model bench about 5.5 CPU minutes (three corners), the comparator testbench about 20 CPU minutes with its 30 samples (before, 9.5), the divider ratio samples about 0.5 CPU minutes in place of 10.7, the flow 1.3 CPU minutes, the logic testbenches under 0.1, and the faults about 7.7 CPU minutes. The whole run is therefore estimated at about 225 CPU minutes, over the 200 of the budget, and it has not been timed.
+The CI run of commit c14ef5b (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 40 minutes 17 seconds of wall time and 268 CPU minutes (16,003 s of user time and 71 s of system time, from `/usr/bin/time -v`). Its verdicts were SIGNOFF PASS for the macro (66 of 66 rows, 3 of 3 faults) and for the three drawn blocks. That is 68 CPU minutes over the 200 of the budget, and a machine with 2 cores would need about 134 minutes, over the 120 in which CI must finish; it stands in signoff/pending as ci_time. The spans of the run folders of the macro's configuration add up to 264 CPU minutes:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| trim | 31 | 136.0 |
+| settle | 3 | 21.9 |
+| line | 3 | 21.0 |
+| load_step | 3 | 16.5 |
+| ripple | 3 | 11.3 |
+| pump | 2 | 10.3 |
+| regulation | 3 | 9.4 |
+| comparator_offset | 30 | 8.9 |
+| model | 3 | 6.4 |
+| cosim | 1 | 4.8 |
+| efficiency, divider, supply, skip_driver, comparator, flow, controller, divider_ratio, tap_selector, logic_bench, reset_test | 1 to 30 each | 17.5 together |
+
+The faults took 323 s of wall time. The trim testbench holds more than half of the run. The trim testbench took 110 CPU minutes in the CI run of commit e643bc2, whose trim decks differ only in the sizes of the divider's four bottom capacitors, and the model bench's typical run took 234 s in place of the 206 s measured before, so this machine ran about 15 to 24 % slower than in those runs; at their speed the whole run would take about 220 CPU minutes, still over the budget. Since that run the model bench (6.4 CPU minutes), the comparator and divider samples at every corner (9.5), the controller's flow (1.2) and the planted faults (323 s of wall time, CPU not measured apart) were added, as the model, controller and fault parts of the specification call for.
 
 The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and moved the mean valley by 1 to 2 mV, so the benches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept.
 
-The table gives the cost of the trim testbench at typical (one ngspice thread, extracted comparator, divider and tap selector, nominal sample) before and after the changes that close the CI budget. Both runs are `signoff sim signoff/chargepump.toml trim --corner typical --samples 0` on this machine while other simulations shared it, and the CPU times are the spans of each deck's files:
+The table gives the cost of the trim testbench at typical (one ngspice thread, extracted comparator, divider and tap selector, nominal sample) before and after the changes made for the CI budget. Both runs are `signoff sim signoff/chargepump.toml trim --corner typical --samples 0` on this machine while other simulations shared it, and the CPU times are the spans of each deck's files:
 
 | Deck | Before: simulated, CPU | Before: CPU min/us | After: simulated, CPU | After: CPU min/us |
 |---|---|---|---|---|
@@ -155,9 +171,7 @@ The table gives the cost of the trim testbench at typical (one ngspice thread, e
 
 The cost per microsecond fell by about 28 % because the selector extracts to 184 MOS in place of 232 (predecoded, one NAND2 and one inverter a leaf) and the bench pins that reach only the controller (RST_N, TRIM, CODE, DONE) lost their kit buffers, 40 MOS in all. The simulated time fell because the check runs loaded first (eight loaded skip cycles, then two no-load cycles at fast_hot after the load is released), the untrimmed window spans one 0.5 us pattern of its valleys, and the search, which runs at typical in test mode whatever the corner, is simulated once for each sample and taken by the other two corners from the run's search cache when their deck is the same. The settle testbench stops at 2.6 us in place of 4.0 us.
 
-The whole CI run (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations) took 28 minutes 12 seconds of wall time and 211 CPU minutes (12,638 s of user time) on this machine (8 cores). Its verdicts were SIGNOFF OPEN for the macro, with every failed item on the pending list, and SIGNOFF PASS for the three drawn blocks. A second CI run of the same sources, with only these documents changed, gave the same table in 26 minutes 34 seconds and 200 CPU minutes (11,974 s of user time, run-folder spans 195 minutes). The two CI runs of the previous revision took 43 and 44 minutes, and the second used 347 CPU minutes by its run folders' spans. The spans of the run folders of the macro's configuration add up to 206 CPU minutes: trim 110 (30 runs), line 16, settle 15, load_step 12, divider 10, pump 9, comparator 8, ripple 8, regulation 6 and the rest under 4 each.
-
-The two runs are 0 and 11 CPU minutes over the 200 of the budget, so the run sits at its limit, and the trim testbench holds it up. Its 30 checks simulate 1.6 us each at about 1.6 CPU minutes per us, bound by the MOS evaluations of the whole macro. A machine with 2 cores would need about 100 to 106 minutes for the same run. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
+Two earlier CI runs of commit e643bc2, before the model, the controller's benches and the faults were added, took 28 minutes 12 seconds and 26 minutes 34 seconds of wall time and 211 and 200 CPU minutes, with the trim testbench at 110 CPU minutes of run-folder spans. Its 30 checks simulate 1.6 us each at about 1.6 to 2.1 CPU minutes per us, bound by the MOS evaluations of the whole macro. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
 
 ## Real-number model
 
@@ -194,20 +208,20 @@ The table gives the figures of three such runs, one a corner, with the pump and 
 | vth0_v | 2.8837 | 2.8841 | 2.8811 | V |
 | vth8_v | 3.0000 | 3.0002 | 2.9976 | V |
 | vth15_v | 3.0995 | 3.0994 | 3.0973 | V |
-| mean_error_mv | 3.61 | | | mV |
+| mean_error_mv | 3.87 | | | mV |
 
-V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.91 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.65 kOhm at slow_cold). In the agreement run both outputs regulate with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop is about 20 % faster. Most of that is the harness's sink, which drew 24.5 uA at 3.0 V when set to 20 uA in an operating point of the sink alone at typical, while the model drains exactly 20 uA. The model's valleys sit about 7 mV higher and its mean 3.6 mV higher.
+V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.91 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.65 kOhm at slow_cold). In the agreement run both outputs regulate with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop is about 20 % faster. Most of that is the harness's sink, which drew 24.5 uA at 3.0 V when set to 20 uA in an operating point of the sink alone at typical, while the model drains exactly 20 uA. The model's valleys sit about 7 mV higher and its mean 3.9 mV higher (CI run of commit c14ef5b; 3.6 mV in single runs before the divider's bottom capacitors were re-split).
 
 One run of the bench took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of `signoff sim`), where the regulation deck takes 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the typical run folder).
 
-The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, about 20 s of CPU time a run against 36 s for the whole comparator testbench, and benches/divider_ratio.sp, which takes the ratios from an operating point in about 1 s a run. Rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner. In the CI run of commit 947e732 the sigmas were:
+The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, about 20 s of CPU time a run against 36 s for the whole comparator testbench, and benches/divider_ratio.sp, which takes the ratios from an operating point in about 1 s a run. Rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner. In the CI run of commit c14ef5b the sigmas were:
 
 | Sigma of 10 samples | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | comparator_offset offset_mv | 2.73 mV | 2.81 mV | 2.77 mV |
-| divider_ratio vth8_mv | 2.63 mV | 2.63 mV | 2.63 mV |
+| divider_ratio vth8_mv | 2.04 mV | 2.04 mV | 2.04 mV |
 
-No sample printed the no-flip value 99, and the offsets lay between -6.0 and 3.1 mV at typical. A `signoff sim` run of the two benches at slow_cold and fast_hot (ten samples each) gave shifts from typical of +0.05 and +0.16 mV on average with 0.42 and 0.28 mV of spread between samples for the offset, and +0.17 and -2.46 mV with under 0.01 mV of spread for the code-8 threshold.
+No sample printed the no-flip value 99, and the offsets lay between -6.0 and 3.1 mV at typical. The shifts from typical over the ten samples (sweeps/model_trim.rst, from the same run) were +0.05 and +0.16 mV on average with 0.42 and 0.28 mV of spread between samples for the offset at slow_cold and fast_hot, and +0.16 and -2.46 mV with under 0.01 mV of spread for the code-8 threshold. The divider's sigma was 2.63 mV in the CI run of commit 947e732; the bottom capacitors of the divider were re-split since, which changed the layout and the order of the extracted devices, so the same seeds draw other mismatch for each resistor.
 
 ## Controller flow
 
