@@ -302,18 +302,275 @@ Outcome in the closed loop
 --------------------------
 
 The resized pump passed every block row, but the whole CI run of commit
-327a511 (extracted core) gave no load-step figure at slow_cold. Without load
-a skip cycle now lasted about 0.8 us, so the no-load window from 0.05 to
-1.4 us held only one. With the load step moved to 2.5 us in a scratch run, the
+327a511 (extracted core) gave no load-step figure at slow_cold. The first
+skip cycle without load lasted about 0.8 us, so the no-load window from 0.05
+to 1.4 us held only one. With the load step moved to 2.5 us in a scratch run, the
 window held enough cycles, and the no-load drift read 23.3 mV against +-5 mV
 (`signoff sim signoff/chargepump.toml load_step --corner slow_cold`). The
 waveform showed why: the first pump cycle after the long idle pulled VOUT
 down from 2.994 to 2.972 V before the next cycles lifted it, while the
-steady valleys later in the window lay at 2.994 to 2.996 V. The stage nodes
-sag while the pump idles, and the first transfer runs backwards through the
-output CTM.
+steady valleys later in the window lay at 2.994 to 2.996 V. The first
+transfer after the idle runs backwards through the output CTM, for the
+reason given in "Dip after the first idle" below.
 
 The pump was therefore returned to its earlier sizes, and both crossing rows
-stand in signoff/pending with this single recorded attempt. A resized pump
+stand in signoff/pending. A resized pump
 must be judged on the no-load window at slow_cold as well as on the pump
 testbench, because the pump testbench's idle check does not see this dip.
+
+Dip after the first idle
+------------------------
+
+The load_step testbench was run at slow_cold on scratch copies with the pump
+of attempt 1 and with the original pump, with the stage nodes and the current
+of the output CTM saved (schematic pump, extracted core). The runs are
+build/scratch/att1/build/ls (load step at 1.4 us, as in CI),
+build/scratch/att1long/build/ls and build/scratch/base/build/ls (load step
+at 3.4 us).
+
+The stage nodes do not sag. The testbench starts from an operating point with
+EN low, where N2 sits at 0.85 V and the output CTM is on, so N3 and VB
+start at VOUT (2.99 V). The first pump cycle (0.297 us) dumps that charge on
+N3 into the output, which rises by 93 mV, so the first skip cycle lasts
+0.83 us. After this single cycle N2 and N3 share 1.764 V, and they hold it
+to 0.1 mV through the whole idle, against about 2.3 V between the later
+no-load cycles.
+
+When the next burst starts (1.127 us), CK1 lifts N3 to only 2.82 V while
+VOUT is at 2.995 V. XNO still pulls GO down to N2 (0.86 V) as soon as N3
+rises a threshold above N2, because the output inverter compares N3 with N2 and not
+with VOUT. The output CTM then conducts from VOUT into N3 (up to 315 uA), and
+0.74 pC flows back in the first cycle, which takes VOUT from 2.995 to
+2.972 V. The second cycle is neutral, and from the third on the pump
+delivers charge. Once the stage nodes are filled, every later no-load burst
+is a single cycle every 0.27 to 0.32 us, and its valley lies at 2.995 to
+2.997 V without a dip.
+
+The original pump shows the same sequence with less charge. N2 and N3 hold
+1.880 V through the first idle, N3 is lifted to 2.97 V, 0.37 pC flows back,
+and the first valley after the idle lies 12.7 mV below the later ones
+(no-load drift 12.7 mV at slow_cold, where the row is not judged).
+
+The charge missing on N2 and N3 after the first cycle depends on how the
+plates compare. XC2 must be filled from XC1 through CTM2, so a large XC2
+against XC1 leaves N2 and N3 lower. A scratch testbench with the pump and
+driver in a loop closed by an ideal comparator at 3.0 V (30 pF, 4 uA,
+build/scratch/v_*/build/loop, load step at 3.4 us) reproduced the dip. The
+table gives how far the first valley after the idle lies below the mean of
+the later no-load valleys at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - Dip (mV)
+   * - attempt 1 (XC1, XC2, XC3 at 48, 58, 52 um)
+     - 22.6
+   * - attempt 1 with every plate at 48 um
+     - 10.3
+   * - original with XC1 at 58 um
+     - 5.7
+   * - original with XC2 at 40 um
+     - 0.2
+
+The dip is a start-up effect of the bench's operating point, but it follows
+a real weakness of the output stage. Whenever N3 is lifted to less than VOUT,
+for example after a start against a charged output, the output CTM conducts
+backwards, and no gate level separates that from forward conduction. The
+sizes can only keep XC2 small against XC1 and XC3, so that the first cycle
+fills N2 and N3 beyond VOUT minus VDD.
+
+Attempt 2
+---------
+
+Attempt 2 keeps the devices of attempt 1 and moves plate from XC2 to XC1 and
+XC3, so that XC2 stays below XC1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Attempt 1
+     - Attempt 2
+   * - XC1, XC2, XC3
+     - 48, 58, 52 um square
+     - 54, 50, 56 um square
+   * - CB1, CB2, CB3
+     - 60, 88, 70 fF
+     - 76, 65, 82 fF
+   * - CTMs, pull-ups, XPB
+     - as attempt 1
+     - as attempt 1
+
+The pump testbench gave these figures (schematic, nominal devices). The runs
+are build/scratch/v_E/build/pa (fast_low_supply, slow_mos_fast_passives,
+fast_hot) and build/scratch/v_E/build/pb (slow_cold). The runs at typical and
+fast_mos_slow_passives were stopped once the closed loop had failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - voc_v
+     - rout_kohm
+     - iout3_ua
+     - reverse_pct
+     - step_mv
+     - stress_v
+   * - slow_cold
+     - 3.937
+     - 10.70
+     - 98.8
+     - 1.93
+     - 36.60
+     - 2.175
+   * - fast_hot
+     - 4.798
+     - 10.15
+     - 212.3
+     - 0.95
+     - 78.64
+     - 2.762
+   * - fast_low_supply
+     - 3.911
+     - 9.53
+     - 103.4
+     - 1.63
+     - 38.28
+     - 2.225
+   * - slow_mos_fast_passives
+     - 4.349
+     - 11.72
+     - 136.4
+     - 1.36
+     - 50.52
+     - 2.416
+
+In the ideal loop at slow_cold (build/scratch/v_E/build/loop) the first
+valley after the idle lay 2.8 mV below the mean of the later no-load
+valleys. The load_step testbench at fast_hot (build/scratch/v_E/build/ls_fh)
+met both rows, with a valley change of -24.9 mV and a no-load drift of
+2.1 mV.
+
+At slow_cold the load_step testbench (build/scratch/v_E/build/ls_sc) again
+gave no figure. The larger XC3 raised the first cycle's dump from the
+operating point to 105 mV (2.992 to 3.097 V), so the first skip cycle lasted
+0.94 us, and the second burst ended at 1.27 us and the third at 1.47 us,
+after the no-load window. The dip itself had shrunk to 3.6 mV (2.9955 to
+2.9919 V) in that run. Attempt 2 therefore did not meet, because the CI
+testbench must print its figures at slow_cold. The first idle of the original
+pump (83 mV dump) ended the third burst at 1.37 us, so XC3 cannot grow
+beyond about its original 48 um while the bench starts from this operating
+point.
+
+Attempt 3
+---------
+
+Attempt 3 returns XC3 to 48 um, so that the first dump stays near that of
+the original pump, and takes the open-circuit level from XC1 and XC2, with
+XC2 still below XC1. The devices are those of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Attempt 2
+     - Attempt 3
+   * - XC1, XC2, XC3
+     - 54, 50, 56 um square
+     - 58, 54, 48 um square
+   * - CB1, CB2, CB3
+     - 76, 65, 82 fF
+     - 88, 76, 60 fF
+
+Three other splits with XC3 at 46 or 48 um missed the open-circuit level at
+fast_low_supply (build/scratch/v_G, v_H and v_I, build/pa): 3.897 V with
+58, 52 and 48 um, 3.891 V with 56, 54 and 46 um, and 3.890 V with 60, 50
+and 48 um.
+
+The pump testbench gave these figures (schematic, nominal devices). The runs
+are build/scratch/v_J/build/pa (fast_low_supply), build/pb
+(slow_mos_fast_passives, fast_hot), build/pc (slow_cold), build/pd
+(typical) and build/pe (fast_mos_slow_passives). Every pump row was met at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - voc_v
+     - rout_kohm
+     - iout3_ua
+     - reverse_pct
+     - step_mv
+     - stress_v
+   * - typical
+     - 4.380
+     - 9.99
+     - 159.9
+     - 1.10
+     - 59.22
+     - 2.436
+   * - slow_cold
+     - 3.933
+     - 10.69
+     - 97.7
+     - 1.84
+     - 36.17
+     - 2.179
+   * - fast_hot
+     - 4.793
+     - 9.82
+     - 211.6
+     - 0.92
+     - 78.36
+     - 2.742
+   * - fast_low_supply
+     - 3.906
+     - 9.53
+     - 101.9
+     - 1.55
+     - 37.75
+     - 2.210
+   * - slow_mos_fast_passives
+     - 4.344
+     - 11.48
+     - 135.5
+     - 1.30
+     - 50.17
+     - 2.425
+   * - fast_mos_slow_passives
+     - 4.410
+     - 8.73
+     - 185.5
+     - 0.97
+     - 68.71
+     - 2.488
+
+The skip_driver testbench at slow_cold (build/scratch/v_J/build/drv) gave a
+rise of 1.07 ns into the pump, against at most 1.5 ns. The load_step
+testbench at slow_cold (build/scratch/v_J/build/ls_sc) printed its figures
+again. The first cycle dumped 80 mV (2.992 to 3.073 V) and the
+first skip cycle lasted 0.73 us. The valley change of -35.6 mV met its row,
+but the first burst after the idle took VOUT from 2.9944 to 2.9809 V, and
+the no-load drift read 14.1 mV, about as much as with the original pump.
+With XC3 back at 48 um, N3 takes a smaller share of the level that N2 and
+N3 hold through the idle, and the dip returns. The ideal loop
+(build/scratch/v_J/build/loop) gave a dip of 12.9 mV below the later no-load
+valleys. Attempt 3 therefore did not meet.
+
+Outcome of the three attempts
+-----------------------------
+
+The plates pull three ways at slow_cold and fast_low_supply. The
+open-circuit level at fast_low_supply needs XC2 large, the dip after the
+first idle needs XC2 small against XC1 and XC3, and the load_step testbench
+at slow_cold needs XC3 at no more than about 48 um, so that its no-load
+window holds three bursts after the first dump. The current and step at
+fast_hot cap the total plate. No split that was run
+met all four, so the pump keeps its original sizes, and both crossing rows
+stay unmet with the figures of the original pump (3.854 V and 13.84 kOhm).
+
+A pump that meets them needs an output stage that cannot conduct
+backwards while N3 is lifted to less than VOUT, because the present output
+inverter compares N3 with N2 only.
