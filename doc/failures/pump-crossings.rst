@@ -333,7 +333,7 @@ EN low, where N2 sits at 0.85 V and the output CTM is on, so N3 and VB
 start at VOUT (2.99 V). The first pump cycle (0.297 us) dumps that charge on
 N3 into the output, which rises by 93 mV, so the first skip cycle lasts
 0.83 us. After this single cycle N2 and N3 share 1.764 V, and they hold it
-to 0.1 mV through the whole idle, against about 2.3 V between the later
+to 0.1 mV through the whole idle, against 2.35 V between the later
 no-load cycles.
 
 When the next burst starts (1.127 us), CK1 lifts N3 to only 2.82 V while
