@@ -857,7 +857,8 @@ Known shortfalls
 ----------------
 
 - The efficiency at 40 uA is 37.0 % against the 45 % stretch row (see Supply current and efficiency).
-- At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic. These stand in signoff/pending. The tap lag stays within -0.783 and 0.701 ns there.
+- At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic. These stand in signoff/pending. Three resized pumps met both and were withdrawn for the closed loop at slow_cold (see the note on the crossings in doc/failures). The tap lag stays within -0.783 and 0.701 ns there.
+- When the macro is enabled against an output that is already charged, the first pump cycle fills only part of the stage nodes, and at the next burst the output CTM conducts backwards until N3 rises above VOUT. At slow_cold the first valley after that first idle lies 12.7 mV below the later no-load valleys (scratch load_step run with the load step at 3.4 us, extracted core, nominal devices). The no-load drift is a row at fast_hot only, where it is 1.2 mV.
 - The pump's open-circuit output at slow_cold is 3.912 V against its 3.9 V row, 12 mV of margin.
 - A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the lowest valley after the step lies 112 mV below the lowest before it, and the valley recovers to within 12 mV of its level before the step by 2.5 us, a time constant of about 0.6 us (line bench, slow_cold, extracted core, CI run of commit c14ef5b).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.

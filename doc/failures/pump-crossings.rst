@@ -559,6 +559,21 @@ N3 hold through the idle, and the dip returns. The ideal loop
 (build/scratch/v_J/build/loop) gave a dip of 12.9 mV below the later no-load
 valleys. Attempt 3 therefore did not meet.
 
+The rest of the closed loop was then run on the attempt 3 pump in a scratch
+worktree (extracted core, nominal devices), to see whether the dip alone
+held it back. The skip_driver testbench met every row at the other five
+corners (worst rise 0.688 ns at typical), load_step met at fast_hot
+(-26.98 mV, no-load drift 2.49 mV) and typical (-28.10 mV), the supply
+current at typical was 193.5 uA, and the ripple 127.7 mV at slow_cold and
+89.4 mV at fast_hot. The loaded valleys at slow_cold, however, lay lower
+than with the original pump. In the load_step testbench from 1.6 to 2.4 us
+they alternated between 2.9595 and 2.974 V, against a steady 2.9746 to
+2.9753 V with the original pump (CI run of commit c14ef5b), so the first
+cycle of each loaded burst also delivers less. The worst post-trim error at
+slow_cold and 40 uA was -39.3 mV in that CI run (sample 7), so 15 mV more
+would miss the +-50 mV row. This confirms that attempt 3 cannot replace the
+original pump.
+
 Outcome of the three attempts
 -----------------------------
 

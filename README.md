@@ -120,7 +120,7 @@ The continuous integration script `.ci/run` builds the logic and the layouts, ru
 
 `make logic` builds the controller's d_cosim library with ngspice's vlnggen script and Verilator into build/logic/. Every closed-loop deck loads it, so run it before `signoff sim` or `signoff run`. `make layout` runs the Magic script of each drawn block (layout/) and writes its GDS into build/layout/, where the divider's GDS also gets the EXTBlock layer that Magic leaves out on rppd. The macro's configuration simulates the comparator, the divider and the tap selector from these layouts, extracted with capacitance only, so run it before any `signoff sim` too.
 
-Three sweeps are make targets whose results are committed and which CI does not run. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make sigma-study` splits the pre-trim sigma by device family, with ten fixed seeds for each family, and writes sweeps/sigma_study.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
+Four sweeps are make targets whose results are committed and which CI does not run, `make model-trim` (below) among them. `make crossings` runs the block testbenches at four crossings of the specification's ranges (sweeps/crossings.toml) and writes sweeps/crossings.rst. `make sigma-study` splits the pre-trim sigma by device family, with ten fixed seeds for each family, and writes sweeps/sigma_study.rst. `make layout-plots` redraws the layout pictures in doc/plots/.
 
 ## Controller testbench, reset test and model trim
 
