@@ -149,7 +149,7 @@ Corners
 Results
 -------
 
-The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit c14ef5b on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
+The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit c14ef5b on this machine (8 cores), which the CI run of commit 4e3684f (changes in documents and the pending list alone) repeated figure for figure, with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
 .. results table: begin
 
