@@ -141,7 +141,7 @@ The testbench prints `cases = 25` and `failures = 0` on the controller (`signoff
 
 ## Simulation cost
 
-The CI run of commit c14ef5b (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 40 minutes 17 seconds of wall time and 268 CPU minutes (16,003 s of user time and 71 s of system time, from `/usr/bin/time -v`). Its verdicts were SIGNOFF PASS for the macro (66 of 66 rows, 3 of 3 faults) and for the three drawn blocks. That is 68 CPU minutes over the 200 of the budget, and a machine with 2 cores would need about 134 minutes, over the 120 in which CI must finish; it stands in signoff/pending as ci_time. The CI run of commit 4e3684f (same circuits, benches and rows; documents and signoff/pending changed) printed the same table and the same verdicts and took 36 minutes 17 seconds of wall time and 243 CPU minutes (14,545 s of user time and 61 s of system time), with nothing else running; a machine with 2 cores would need about 122 minutes. The spans of the run folders of the macro's configuration add up to 264 CPU minutes:
+The CI run of commit c14ef5b (`.ci/run` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 40 minutes 17 seconds of wall time and 268 CPU minutes (16,003 s of user time and 71 s of system time, from `/usr/bin/time -v`). Its verdicts were SIGNOFF PASS for the macro (66 of 66 rows, 3 of 3 faults) and for the three drawn blocks. That is 68 CPU minutes over the 200 of the budget, and a machine with 2 cores would need about 134 minutes, over the 120 in which CI must finish; it stands in signoff/pending as ci_time. The CI run of commit 4e3684f (same circuits, benches and rows; documents and signoff/pending changed) printed the same table and the same verdicts and took 36 minutes 17 seconds of wall time and 243 CPU minutes (14,545 s of user time and 61 s of system time), with nothing else running; a machine with 2 cores would need about 122 minutes. In the run of commit c14ef5b the spans of the run folders of the macro's configuration add up to 264 CPU minutes:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
