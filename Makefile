@@ -97,12 +97,17 @@ test: logic
 # Trim 500 model instances with the figures of a CI run
 # Not part of CI. MODEL_TRIM_VALUES names the run's spec/values.csv,
 # MODEL_TRIM_RUN names that run in the report, and the
-# plot needs matplotlib on PYTHONPATH.
+# plot needs matplotlib on PYTHONPATH. MODEL_TRIM_REPORT, MODEL_TRIM_PLOT and
+# MODEL_TRIM_OUT move the report, the plot and the work folder elsewhere, for a
+# run on the test values that must leave the committed report alone.
 MODEL_TRIM_VALUES ?= build/signoff/chargepump/spec/values.csv
 MODEL_TRIM_RUN ?= $(MODEL_TRIM_VALUES)
+MODEL_TRIM_REPORT ?= sweeps/model_trim.rst
+MODEL_TRIM_PLOT ?= doc/plots/model_trim.png
+MODEL_TRIM_OUT ?= build/model_trim
 
 .PHONY: model-trim
 
 model-trim:
-	python3 scripts/model_trim.py $(MODEL_TRIM_VALUES) sweeps/model_trim.rst --plot doc/plots/model_trim.png \
-		--instances 500 --seed 1 --jobs 2 --out build/model_trim --run "$(MODEL_TRIM_RUN)"
+	python3 scripts/model_trim.py $(MODEL_TRIM_VALUES) $(MODEL_TRIM_REPORT) --plot $(MODEL_TRIM_PLOT) \
+		--instances 500 --seed 1 --jobs 2 --out $(MODEL_TRIM_OUT) --run "$(MODEL_TRIM_RUN)"

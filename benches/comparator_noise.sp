@@ -71,10 +71,12 @@ if integration le 0 or integration gt 5n
 end
 let tripmv = 500*(vtripp + vtripn)
 let integrationns = integration*1e9
+let tripgain = (vtripn - vtripp)/1m
 set integration = "$&integration"
 set integrationns = "$&integrationns"
 set tripmv = "$&tripmv"
-echo "integration time $integrationns ns, DP and DN at $tripmv mV at the trip"
+set tripgain = "$&tripgain"
+echo "integration time $integrationns ns, DP and DN at $tripmv mV at the trip, DN - DP $tripgain times the input"
 
 * sampled noise of the gates in reset
 * The held charge is the sampling switch's kT/C, which is the single pole of
@@ -159,5 +161,6 @@ echo "sampled_uv = $&sampleduv"
 echo "integrated_uv = $&integrateduv"
 echo "integration_ns = $integrationns"
 echo "trip_mv = $tripmv"
+echo "trip_gain = $tripgain"
 .endc
 .end

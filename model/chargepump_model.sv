@@ -32,6 +32,8 @@ module chargepump_model #(
     real delay_s;
     real i_div;
     real v_start;
+    real noise;
+    integer noise_seed;
     real ratio [16];
 
     real  t_last;
@@ -53,6 +55,8 @@ module chargepump_model #(
 
         seen = 0;
         v_start = 0.0;
+        noise = 0.0;
+        noise_seed = 0;
         file = $fopen(PARAMS, "r");
         if (file == 0)
             $fatal(1, "chargepump_model: cannot open %s", PARAMS);
@@ -74,6 +78,8 @@ module chargepump_model #(
                     "delay":   begin delay_s = value; seen[7] = 1; end
                     "i_div":   begin i_div   = value; seen[8] = 1; end
                     "v_start": v_start = value;
+                    "noise":   noise = value;
+                    "noise_seed": noise_seed = $rtoi(value);
                     default:   found = 0;
                 endcase
                 if (!found) begin
@@ -111,13 +117,22 @@ module chargepump_model #(
             vout = vout - (iload + i_div * vout / V_DIVIDER) * dt / c_total;
     endtask
 
+    // Draw the decision noise at the comparator input
+    // The draw is in whole nV, because $dist_normal works on integers. With no
+    // noise figure the seed is left alone and the decision is noiseless.
+    function automatic real decision_noise;
+        if (noise <= 0.0)
+            return 0.0;
+        return $dist_normal(noise_seed, 0, $rtoi(noise * 1e9)) * 1e-9;
+    endfunction
+
     // Compare the selected tap with the reference
     // DECIDE is high for a "low" decision, when the tap lies below VREF by more
     // than the offset, and it is valid one resolve time after the rising edge.
     always @(posedge clk) begin
         drain();
         if (en || test)
-            decide <= #(delay_s * 1e9) (vout * ratio[sel] < vref - offset);
+            decide <= #(delay_s * 1e9) (vout * ratio[sel] + decision_noise() < vref - offset);
     end
 
     // Transfer one pump charge in the low half after a "low" decision

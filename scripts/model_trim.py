@@ -11,6 +11,7 @@ import re
 import statistics
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 
@@ -46,6 +47,10 @@ DIVIDER_ROWS = {"typical": "divider_vth8_each", "slow_cold": "divider_vth8_each"
                 "fast_hot": "divider_vth8_each"}
 
 LOADS = ("noload", "loaded")
+
+# Noise rows at typical, estimates from .noise, added at the comparator input
+NOISE_ROWS = {"comparator": "comparator_noise", "tap": "tap_noise"}
+NOISE_CORNER = "typical"
 
 # Loops run 3 us after the code is fused, and the valleys count from 1 us on.
 # Pulses in consecutive cycles are 5 ns apart and make one burst, while a
@@ -196,6 +201,24 @@ def sample_spreads(values, limits):
     return found
 
 
+def decision_noise(values):
+    """Comparator and TAP noise in uV at typical, and their sum in quadrature.
+
+    TAP is the comparator's input, so its figure adds as it is and is not
+    divided by the divider ratio.
+    """
+    found = {}
+    for name, row in NOISE_ROWS.items():
+        try:
+            found[name] = figure(values, row, NOISE_CORNER, "uV")
+        except TrimError as error:
+            raise TrimError(f"{error}, which the noisy search needs (a noise testbench's row)")
+        if found[name] < 0:
+            raise TrimError(f"row {row} at {NOISE_CORNER} is negative: {found[name]:g} uV")
+    found["sigma"] = math.hypot(found["comparator"], found["tap"])
+    return found
+
+
 # Draw of one instance
 
 def draw(seed, instance, spreads, corners):
@@ -214,6 +237,11 @@ def draw(seed, instance, spreads, corners):
             _, _, shift_mean, shift_sigma = spreads[name][corner]
             drawn[name][corner] = typical + generator.gauss(shift_mean, shift_sigma)
     return drawn
+
+
+def noise_seed(seed, instance):
+    """Seed of the decision noise in one instance's noisy search."""
+    return random.Random(f"model-trim noise {seed} {instance}").randrange(1, 2 ** 31 - 1)
 
 
 def parameters(block, vref, offset_mv, vth8_mv, vth8_mean_mv, v_start):
@@ -278,15 +306,84 @@ def loop_errors(path, target):
 
 # Report
 
+def code_changes(pairs):
+    """{noisy code minus noiseless code: instances} of (noiseless, noisy) code pairs."""
+    changes = {}
+    for noiseless, noisy in pairs:
+        changes[noisy - noiseless] = changes.get(noisy - noiseless, 0) + 1
+    return dict(sorted(changes.items()))
+
+
 def distribution(errors, low, high):
     return {"mean": statistics.fmean(errors), "sigma": statistics.stdev(errors), "min": min(errors),
             "max": max(errors), "outside": sum(1 for error in errors if not low <= error <= high)}
 
 
-def render(values_path, seed, count, limits, blocks, spreads, draws, results, failing):
-    corners = limits["corners"]
+def error_table(results, limits):
     low, high = limits["min"], limits["max"]
     load_names = {"noload": "no load", "loaded": f"{limits['iload'] * 1e6:g} uA"}
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Load", "     - Mean (mV)", "     - Sigma (mV)", "     - Min (mV)",
+             "     - Max (mV)", f"     - Outside {low:g} to {high:g} mV"]
+    for corner in limits["corners"]:
+        for load in LOADS:
+            figures = distribution([result[1][f"{corner}_{load}"] for result in results], low, high)
+            lines += [f"   * - {corner}", f"     - {load_names[load]}"]
+            lines += [f"     - {figures[key]:.2f}" for key in ("mean", "sigma", "min", "max")]
+            lines.append(f"     - {figures['outside']}")
+    return lines
+
+
+def failing_table(failing, draws, limits):
+    load_names = {"noload": "no load", "loaded": f"{limits['iload'] * 1e6:g} uA"}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Instance", "     - Code", "     - Corner",
+             "     - Load", "     - Error (mV)", "     - Offset (mV)", "     - Code-8 threshold (mV)"]
+    for instance, code, corner, load, error in failing:
+        lines += [f"   * - {instance}", f"     - {code}", f"     - {corner}", f"     - {load_names[load]}",
+                  f"     - {error:.2f}", f"     - {draws[instance]['offset'][corner]:.2f}",
+                  f"     - {draws[instance]['vth8'][corner]:.1f}"]
+    return lines
+
+
+def render_noise(noise, results, noisy_results, noisy_failing, draws, limits):
+    """Section of the report on the noisy search."""
+    count = len(results)
+    changes = code_changes([(result[0], noisy[0]) for result, noisy in zip(results, noisy_results)])
+    differ = count - changes.get(0, 0)
+    largest = max(abs(change) for change in changes)
+    low, high = limits["min"], limits["max"]
+    text = (f"The comparator's decision noise ({noise['comparator']:.1f} uV, row {NOISE_ROWS['comparator']}) and the"
+            f" noise at TAP ({noise['tap']:.1f} uV, row {NOISE_ROWS['tap']}) at {NOISE_CORNER}, both estimates from"
+            f" .noise, add in quadrature to {noise['sigma']:.1f} uV rms at the comparator input. TAP is the"
+            " comparator's input, so its figure is not divided by the divider ratio. Each instance was searched"
+            " a second time at typical with a Gaussian draw of that sigma added to the tap at every comparator"
+            " decision, from a seed that the run's seed and the instance fix.")
+    lines = ["", "Decision noise", "--------------", ""] + textwrap.wrap(text, 95)
+    if differ:
+        found = (f"The noisy search found another code in {differ} of {count} instances"
+                 f" ({100.0 * differ / count:.1f} %), by at most {largest} code{'s' * (largest != 1)}.")
+    else:
+        found = f"The noisy search found the same code as the noiseless one in all {count} instances."
+    lines += ["", found, "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Noisy code minus noiseless code", "     - Instances", "     - Share (%)"]
+    for change, instances in changes.items():
+        lines += [f"   * - {change:+d}" if change else "   * - 0", f"     - {instances}",
+                  f"     - {100.0 * instances / count:.1f}"]
+    lines += ["", "The closed loops above ran with the noiseless code. The same loops with the noisy code",
+              "gave this error:", ""]
+    lines += error_table(noisy_results, limits)
+    lines.append("")
+    if noisy_failing:
+        lines += failing_table(noisy_failing, draws, limits)
+    else:
+        lines.append(f"No instance lies outside {low:g} to {high:g} mV with the noisy code at any corner and load.")
+    return lines
+
+
+def render(values_path, seed, count, limits, blocks, spreads, draws, results, failing, noise, noisy_results,
+           noisy_failing):
+    corners = limits["corners"]
+    low, high = limits["min"], limits["max"]
     lines = ["Post-trim valley error of the model", "=" * 35, "",
              f"This file is generated by ``make model-trim`` (scripts/model_trim.py) from the values of {values_path}.",
              f"It holds {count} model instances drawn with seed {seed}. Each instance was trimmed at typical",
@@ -323,26 +420,14 @@ def render(values_path, seed, count, limits, blocks, spreads, draws, results, fa
               "from the samples' shifts to the corner. The drawn code-8 threshold over the samples' mean",
               "scales every tap threshold of the model at that corner, because the divider's mismatch",
               "is mostly its top resistor against the string.", "",
-              "Error", "-----", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Corner", "     - Load", "     - Mean (mV)", "     - Sigma (mV)", "     - Min (mV)",
-              "     - Max (mV)", f"     - Outside {low:g} to {high:g} mV"]
-    for corner in corners:
-        for load in LOADS:
-            figures = distribution([result[1][f"{corner}_{load}"] for result in results], low, high)
-            lines += [f"   * - {corner}", f"     - {load_names[load]}"]
-            lines += [f"     - {figures[key]:.2f}" for key in ("mean", "sigma", "min", "max")]
-            lines.append(f"     - {figures['outside']}")
+              "Error", "-----", ""]
+    lines += error_table(results, limits)
     lines += ["", "Failing instances", "-----------------", ""]
     if failing:
-        lines += [".. list-table::", "   :header-rows: 1", "", "   * - Instance", "     - Code", "     - Corner",
-                  "     - Load", "     - Error (mV)", "     - Offset (mV)", "     - Code-8 threshold (mV)"]
-        for instance, code, corner, load, error in failing:
-            lines += [f"   * - {instance}", f"     - {code}", f"     - {corner}", f"     - {load_names[load]}",
-                      f"     - {error:.2f}", f"     - {draws[instance]['offset'][corner]:.2f}",
-                      f"     - {draws[instance]['vth8'][corner]:.1f}"]
+        lines += failing_table(failing, draws, limits)
     else:
         lines.append(f"No instance lies outside {low:g} to {high:g} mV at any corner and load.")
+    lines += render_noise(noise, results, noisy_results, noisy_failing, draws, limits)
     return "\n".join(lines) + "\n"
 
 
@@ -389,52 +474,75 @@ def main(argv=None):
         values = read_values(args.values)
         blocks = model_figures(values, limits)
         spreads = sample_spreads(values, limits)
+        noise = decision_noise(values)
         print(f"model_trim: read {args.values}, {len(values)} rows")
+        print(f"model_trim: decision noise {noise['comparator']:.1f} uV and TAP noise {noise['tap']:.1f} uV,"
+              f" {noise['sigma']:.1f} uV at the comparator input (estimates from .noise)")
 
-        # Write each instance's parameter files
+        # Write each instance's parameter files, once noiseless and once noisy
+        # Both searches read search.params, and only the noisy one has noise in it.
         os.makedirs(args.out, exist_ok=True)
         binary = compile_bench(os.path.abspath(args.out))
-        folders = []
+        folders = {"noiseless": [], "noisy": []}
         draws = []
         for instance in range(args.instances):
-            folder = os.path.abspath(os.path.join(args.out, f"instance_{instance:03d}"))
-            os.makedirs(folder, exist_ok=True)
             drawn = draw(args.seed, instance, spreads, limits["corners"])
-            for corner in limits["corners"]:
-                corner_mean = spreads["vth8"][corner][0]
-                figures = parameters(blocks[corner], limits["vref"][corner], drawn["offset"][corner],
-                                     drawn["vth8"][corner], corner_mean, limits["vforce"])
-                write_parameters(os.path.join(folder, f"{corner}.params"), figures)
-            folders.append(folder)
             draws.append(drawn)
+            for search, prefix in (("noiseless", "instance"), ("noisy", "noisy")):
+                folder = os.path.abspath(os.path.join(args.out, f"{prefix}_{instance:03d}"))
+                os.makedirs(folder, exist_ok=True)
+                for corner in limits["corners"]:
+                    corner_mean = spreads["vth8"][corner][0]
+                    figures = parameters(blocks[corner], limits["vref"][corner], drawn["offset"][corner],
+                                         drawn["vth8"][corner], corner_mean, limits["vforce"])
+                    write_parameters(os.path.join(folder, f"{corner}.params"), figures)
+                    if corner == NOISE_CORNER:
+                        if search == "noisy":
+                            figures.update(noise=noise["sigma"] * 1e-6, noise_seed=noise_seed(args.seed, instance))
+                        write_parameters(os.path.join(folder, "search.params"), figures)
+                folders[search].append(folder)
 
         # Trim and check every instance
-        print(f"model_trim: running {args.instances} instances on {args.jobs} jobs")
-        results = [None] * args.instances
+        print(f"model_trim: running {args.instances} instances, each searched without and with noise,"
+              f" on {args.jobs} jobs")
+        results = {search: [None] * args.instances for search in folders}
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            jobs = {pool.submit(run_instance, binary, folder, limits): index for index, folder in enumerate(folders)}
+            jobs = {}
+            for index in range(args.instances):
+                for search, paths in folders.items():
+                    jobs[pool.submit(run_instance, binary, paths[index], limits)] = (search, index)
             for done, job in enumerate(concurrent.futures.as_completed(jobs), start=1):
-                results[jobs[job]] = job.result()
-                if done % 100 == 0:
-                    print(f"model_trim: {done} instances done")
+                search, index = jobs[job]
+                results[search][index] = job.result()
+                if done % 200 == 0:
+                    print(f"model_trim: {done} of {len(jobs)} searches and loops done")
 
-        failing = [(instance, code, corner, load, errors[f"{corner}_{load}"])
-                   for instance, (code, errors) in enumerate(results)
-                   for corner in limits["corners"] for load in LOADS
-                   if not limits["min"] <= errors[f"{corner}_{load}"] <= limits["max"]]
+        failing = {search: [(instance, code, corner, load, errors[f"{corner}_{load}"])
+                            for instance, (code, errors) in enumerate(results[search])
+                            for corner in limits["corners"] for load in LOADS
+                            if not limits["min"] <= errors[f"{corner}_{load}"] <= limits["max"]]
+                   for search in results}
+        changes = code_changes([(noiseless[0], noisy[0])
+                                for noiseless, noisy in zip(results["noiseless"], results["noisy"])])
+        differ = args.instances - changes.get(0, 0)
+        print(f"model_trim: the noisy search found another code in {differ} of {args.instances} instances"
+              f" ({100.0 * differ / args.instances:.1f} %), by code change: "
+              + ", ".join(f"{change:+d}: {count}" if change else f"0: {count}" for change, count in changes.items()))
         with open(args.report, "w") as handle:
-            handle.write(render(args.run or args.values, args.seed, args.instances, limits, blocks, spreads, draws, results,
-                                failing))
+            handle.write(render(args.run or args.values, args.seed, args.instances, limits, blocks, spreads, draws,
+                                results["noiseless"], failing["noiseless"], noise, results["noisy"],
+                                failing["noisy"]))
         if args.plot:
-            plot(args.plot, args.run or args.values, results, limits)
+            plot(args.plot, args.run or args.values, results["noiseless"], limits)
     except (TrimError, valley.WaveformError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_trim: error: {error}", file=sys.stderr)
         return 1
-    print(f"model_trim: {len(failing)} failing checks of {args.instances * len(limits['corners']) * len(LOADS)}, "
-          f"wrote {args.report} in {time.monotonic() - started:.1f} s")
+    checks = args.instances * len(limits["corners"]) * len(LOADS)
+    print(f"model_trim: {len(failing['noiseless'])} failing checks of {checks} with the noiseless code and"
+          f" {len(failing['noisy'])} with the noisy code, wrote {args.report} in {time.monotonic() - started:.1f} s")
 
     # Fail after writing, so the report lists what missed
-    if failing:
+    if failing["noiseless"] or failing["noisy"]:
         print(f"model_trim: instances outside {limits['min']:g} to {limits['max']:g} mV, see {args.report}")
         return 1
     return 0

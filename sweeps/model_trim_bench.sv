@@ -42,7 +42,9 @@ module model_trim_bench;
         .sel(search_sel), .code(search_code), .done(search_done)
     );
 
-    chargepump_model #(.PARAMS("typical.params")) search_model (
+    // The search model reads a file of its own, which adds the decision noise
+    // in the noisy search.
+    chargepump_model #(.PARAMS("search.params")) search_model (
         .clk(clk), .en(1'b0), .test(1'b1), .sel(search_sel), .vforce(vforce), .iload(0.0),
         .decide(search_decide), .vout(search_vout)
     );

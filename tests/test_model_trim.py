@@ -1,6 +1,7 @@
 """Model trim tests: the run's values, the draw and the valley error"""
 
 import os
+import re
 import statistics
 import subprocess
 import sys
@@ -224,6 +225,133 @@ class LoopErrors(unittest.TestCase):
                 model_trim.loop_errors(path, 3.0)
 
 
+class Noise(unittest.TestCase):
+    def assertFails(self, path, words):
+        with self.assertRaises(model_trim.TrimError) as caught:
+            model_trim.decision_noise(model_trim.read_values(path))
+        self.assertIn(words, str(caught.exception))
+        os.unlink(path)
+
+    def test_reads_and_adds_at_the_input(self):
+        print("noise: comparator and TAP figures add in quadrature, TAP not divided by the ratio")
+        noise = model_trim.decision_noise(model_trim.read_values(VALUES))
+        self.assertAlmostEqual(noise["comparator"], 430.0)
+        self.assertAlmostEqual(noise["tap"], 80.0)
+        self.assertAlmostEqual(noise["sigma"], 437.379, places=3)
+        path = edited(replace=("comparator_noise,typical,430.0", "comparator_noise,typical,300.0"))
+        noise = model_trim.decision_noise(model_trim.read_values(path))
+        os.unlink(path)
+        self.assertAlmostEqual(noise["sigma"], 310.483, places=3)
+        path = edited(replace=("tap_noise,typical,80.0", "tap_noise,typical,400.0"))
+        noise = model_trim.decision_noise(model_trim.read_values(path))
+        os.unlink(path)
+        self.assertAlmostEqual(noise["sigma"], 587.282, places=3)
+
+    def test_missing_row(self):
+        print("noise: a missing noise row fails and names what needs it")
+        self.assertFails(edited(drop="comparator_noise,"), "no row comparator_noise in the run, which the noisy search")
+
+    def test_missing_typical(self):
+        print("noise: a noise row without typical fails")
+        self.assertFails(edited(drop="tap_noise,typical"), "row tap_noise has no value at typical")
+
+    def test_garbled_value(self):
+        print("noise: a noise value that is not a number fails")
+        path = edited(replace=("tap_noise,typical,80.0,", "tap_noise,typical,80.0 uV,"))
+        with self.assertRaises(model_trim.TrimError) as caught:
+            model_trim.read_values(path)
+        self.assertIn("not a number", str(caught.exception))
+        os.unlink(path)
+
+    def test_wrong_unit(self):
+        print("noise: a noise figure in mV fails")
+        self.assertFails(edited(replace=("comparator_noise,typical,430.0,uV", "comparator_noise,typical,0.43,mV")),
+                         "expected uV")
+
+    def test_negative(self):
+        print("noise: a negative noise figure fails")
+        self.assertFails(edited(replace=("tap_noise,typical,80.0", "tap_noise,typical,-80.0")), "negative")
+
+    def test_code_changes(self):
+        print("noise: code changes, noisy minus noiseless, in both orders")
+        pairs = [(8, 9), (9, 8), (5, 5), (3, 5), (12, 12)]
+        self.assertEqual(model_trim.code_changes(pairs), {-1: 1, 0: 2, 1: 1, 2: 1})
+        self.assertEqual(model_trim.code_changes(list(reversed(pairs))), {-1: 1, 0: 2, 1: 1, 2: 1})
+        self.assertEqual(model_trim.code_changes([(noisy, noiseless) for noiseless, noisy in pairs]),
+                         {-2: 1, -1: 1, 0: 2, 1: 1})
+
+    def test_seed(self):
+        print("noise: the noisy search's seed is fixed by the run's seed and the instance")
+        self.assertEqual(model_trim.noise_seed(1, 7), model_trim.noise_seed(1, 7))
+        self.assertNotEqual(model_trim.noise_seed(1, 7), model_trim.noise_seed(1, 8))
+        self.assertNotEqual(model_trim.noise_seed(1, 7), model_trim.noise_seed(2, 7))
+        self.assertTrue(0 < model_trim.noise_seed(3, 499) < 2 ** 31)
+
+
+PROBE_BENCH = """
+`timescale 1ns / 1ps
+module probe_bench;
+    logic clk = 1'b0;
+    logic decide;
+    real  vout;
+    integer lows = 0;
+    integer decisions = 0;
+    always #5 clk = ~clk;
+    chargepump_model #(.PARAMS("probe.params")) model (
+        .clk(clk), .en(1'b0), .test(1'b1), .sel(4'd8), .vforce(3.0), .iload(0.0), .decide(decide), .vout(vout));
+    always @(negedge clk) begin
+        if ($realtime > 20) begin
+            decisions = decisions + 1;
+            lows = lows + decide;
+        end
+    end
+    initial begin
+        #20010;
+        $display("lows = %0d of %0d", lows, decisions);
+        $finish;
+    end
+endmodule
+"""
+
+
+def probe_lows(directory, sigma, margin):
+    """Share of low decisions of the model with the tap held margin (V) above VREF."""
+    vout = 3.0 - 100.0 * 4e-6
+    figures = {"v_oc": 4.0, "r_ssl": 1e4, "r_fsl": 3e3, "c_total": 3e-11, "f_clk": 1e8, "vref": 0.6,
+               "offset": 0.0, "delay": 1e-9, "i_div": 4e-6, "noise": sigma, "noise_seed": 12345}
+    figures.update({f"ratio{tap}": (0.6 + margin) / vout for tap in range(16)})
+    model_trim.write_parameters(os.path.join(directory, "probe.params"), figures)
+    with open(os.path.join(directory, "probe_bench.sv"), "w") as handle:
+        handle.write(PROBE_BENCH)
+    binary = os.path.join(directory, "probe.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(directory, "probe_bench.sv"),
+                    os.path.join(ROOT, "model", "chargepump_model.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", binary], cwd=directory, capture_output=True, text=True, timeout=60)
+    found = re.search(r"^lows = (\d+) of (\d+)$", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        raise AssertionError(f"probe bench: {result.stdout}{result.stderr}")
+    lows, decisions = int(found.group(1)), int(found.group(2))
+    return lows / decisions, decisions
+
+
+class ModelNoise(unittest.TestCase):
+    def test_sigma_and_sign(self):
+        print("model noise: the tap one sigma above VREF decides low in 15.9 % of 2000 decisions")
+        with tempfile.TemporaryDirectory() as directory:
+            share, decisions = probe_lows(directory, 1e-3, 1e-3)
+            self.assertGreater(decisions, 1900)
+            # A factor of 2 in sigma gives 30.9 % or 2.3 %, a wrong sign 84.1 %.
+            self.assertAlmostEqual(share, 0.1587, delta=0.03)
+            share, _ = probe_lows(directory, 1e-3, -2e-3)
+            self.assertAlmostEqual(share, 0.9772, delta=0.015)
+
+    def test_no_noise(self):
+        print("model noise: without noise the tap 10 uV above VREF never decides low")
+        with tempfile.TemporaryDirectory() as directory:
+            share, _ = probe_lows(directory, 0.0, 10e-6)
+        self.assertEqual(share, 0.0)
+
+
 class Run(unittest.TestCase):
     def test_three_instances(self):
         print("model trim: three instances from the test values run and report")
@@ -236,7 +364,54 @@ class Run(unittest.TestCase):
             with open(report) as handle:
                 text = handle.read()
         self.assertIn("3 model instances drawn with seed 1", text)
-        self.assertEqual(text.count("   * - fast_hot\n     - 40 uA"), 1)
+        self.assertEqual(text.count("   * - fast_hot\n     - 40 uA"), 2)
+        self.assertIn("add in quadrature to 437.4 uV rms", text)
+
+    def run_noise(self, comparator_uv, tap_uv, instances):
+        path = edited(replace=("comparator_noise,typical,430.0", f"comparator_noise,typical,{comparator_uv}"))
+        with open(path) as handle:
+            text = handle.read().replace("tap_noise,typical,80.0", f"tap_noise,typical,{tap_uv}")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with tempfile.TemporaryDirectory() as directory:
+            report = os.path.join(directory, "model_trim.rst")
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_trim.py"), path, report,
+                                     "--instances", str(instances), "--out", os.path.join(directory, "work")],
+                                    cwd=ROOT, capture_output=True, text=True, timeout=300)
+            with open(report) as handle:
+                text = handle.read()
+        os.unlink(path)
+        return result, text
+
+    def test_zero_noise(self):
+        print("model trim: with zero noise the noisy search finds every noiseless code")
+        result, text = self.run_noise(0.0, 0.0, 8)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("found the same code as the noiseless one in all 8 instances", text)
+        self.assertIn("another code in 0 of 8 instances", result.stdout)
+
+    def test_large_noise(self):
+        print("model trim: 20 mV of noise at the input, seven code steps, changes most codes")
+        result, text = self.run_noise(20000.0, 0.0, 12)
+        differ = int(result.stdout.split("found another code in ")[1].split()[0])
+        self.assertGreaterEqual(differ, 8)
+        self.assertIn(f"another code in {differ} of 12 instances", text)
+        # Random codes miss the closed-loop limits, which fails the target after the report.
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("with the noisy code", result.stdout)
+
+    def test_missing_noise_row(self):
+        print("model trim: values without the TAP noise row fail before any search")
+        path = edited(drop="tap_noise,")
+        with tempfile.TemporaryDirectory() as directory:
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_trim.py"), path,
+                                     os.path.join(directory, "out.rst"), "--instances", "1",
+                                     "--out", os.path.join(directory, "work")],
+                                    cwd=ROOT, capture_output=True, text=True, timeout=60)
+            self.assertFalse(os.path.exists(os.path.join(directory, "out.rst")))
+        os.unlink(path)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no row tap_noise in the run, which the noisy search needs", result.stderr)
 
     def test_unreadable_values(self):
         print("model trim: a values file that is not there fails")
