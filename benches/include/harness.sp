@@ -30,10 +30,10 @@ XCLOAD2 vout 0 cap_cmim w=70.7u l=70.7u
 XCLOAD3 vout 0 cap_cmim w=70.7u l=70.7u
 XCLOAD4 vout 0 cap_cmim w=70.7u l=70.7u
 
-* load sink: sg13_hv mirror of the current into loadref, collapses near 0 V
-XSINKREF loadref loadref 0 0 sg13_hv_nmos w=20u l=1u
+* load sink, a cascoded sg13_hv mirror of the current into loadref
+.include load_sink.sp
 VSENSE vout sinkdrain 0
-XSINKOUT sinkdrain loadref 0 0 sg13_hv_nmos w=20u l=1u
+XSINK sinkdrain loadref 0 load_sink
 
 * start state
 .ic v(vout)={vstart}
