@@ -27,6 +27,8 @@ VTRIM3 trimsource3 0 0
 * load
 ILOAD vdd loadref {iload}
 
+.csparam loadsetting={iload}
+
 .control
 save v(vout) i(vpump) i(vdriver) i(vcompare) i(vdda) i(vsense)
 tran 0.1n 1.4u
@@ -46,14 +48,18 @@ let driver_ua = -1e6 * idriver
 let comparator_ua = -1e6 * icompare
 let rest_ua = -1e6 * irest
 let idd_ua = -1e6 * total
-meas tran iload_avg AVG i(vsense) FROM=0.4u TO=1.4u > /dev/null
-let load_ua = 1e6 * iload_avg
 echo "efficiency_pct = $&efficiency"
 echo "pump_ua = $&pump_ua"
 echo "driver_ua = $&driver_ua"
 echo "comparator_ua = $&comparator_ua"
 echo "rest_ua = $&rest_ua"
 echo "idd_ua = $&idd_ua"
-echo "load_ua = $&load_ua"
+
+* measure the sink in the window
+meas tran sinkmean AVG i(vsense) FROM=0.4u TO=1.4u > /dev/null
+let sink_ua = 1e6 * sinkmean
+let sink_error_pct = 100 * (sinkmean / loadsetting - 1)
+echo "sink_ua = $&sink_ua"
+echo "sink_error_pct = $&sink_error_pct"
 .endc
 .end

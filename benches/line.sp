@@ -30,11 +30,20 @@ VTRIM3 trimsource3 0 0
 * load
 ILOAD vdd loadref {iload}
 
+.csparam loadsetting={iload}
+
 .control
-save v(vout) v(xdut.ck1) v(vdda)
+save v(vout) v(xdut.ck1) v(vdda) i(vsense)
 tran 0.1n 3.4u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(vout) v(xdut.ck1) v(vdda)
+
+* measure the sink in the window
+meas tran sinkmean AVG i(vsense) FROM=0.3u TO=0.6u > /dev/null
+let sink_ua = 1e6 * sinkmean
+let sink_error_pct = 100 * (sinkmean / loadsetting - 1)
+echo "sink_ua = $&sink_ua"
+echo "sink_error_pct = $&sink_error_pct"
 .endc
 .end

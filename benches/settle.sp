@@ -20,8 +20,10 @@ VTRIM3 trimsource3 0 0
 * load
 ILOAD vdd loadref {iload}
 
+.csparam loadsetting={iload}
+
 .control
-save v(vout) v(xdut.ck1)
+save v(vout) v(xdut.ck1) i(vsense)
 
 * The slowest corner settles about 1.3 us after enable, so the final level is
 * taken from 2.0 us on, past the relaxation of the divider's speed-up capacitors.
@@ -29,5 +31,12 @@ tran 0.1n 2.6u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(vout) v(xdut.ck1)
+
+* measure the sink in the window
+meas tran sinkmean AVG i(vsense) FROM=2.0u TO=2.6u > /dev/null
+let sink_ua = 1e6 * sinkmean
+let sink_error_pct = 100 * (sinkmean / loadsetting - 1)
+echo "sink_ua = $&sink_ua"
+echo "sink_error_pct = $&sink_error_pct"
 .endc
 .end

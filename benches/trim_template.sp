@@ -29,7 +29,7 @@ CPIN vout 0 {cpin}
 
 
 .control
-save v(vout) v(xdut.ck1) v(code0) v(code1) v(code2) v(code3) v(done)
+save v(vout) v(xdut.ck1) i(vsense) v(code0) v(code1) v(code2) v(code3) v(done)
 tran 0.1n @TSTOP@
 let last = length(time) - 1
 let bit0 = v(code0)[last]
@@ -42,6 +42,7 @@ echo "code_bit1 = $&bit1"
 echo "code_bit2 = $&bit2"
 echo "code_bit3 = $&bit3"
 echo "done_level = $&donelevel"
+@SINK@
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(vout) v(xdut.ck1)

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Trim bench: code search at typical, closed-loop check at the corner."""
 
-import fcntl
-import hashlib
 import os
 import re
 import subprocess
@@ -36,19 +34,22 @@ LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 
 # The check runs loaded first, because the loaded output settles from vstart within
 # a few skip cycles, while the no-load droop from vstart would take a whole cycle.
-# Eight loaded cycles fit in 0.3 us, and two no-load cycles at fast_hot (about
-# 0.42 us each) in the 1.15 us after the load is released. The tap string still
-# relaxes from its start state with a time constant of about 0.5 us, so the
-# loaded valleys read up to 8 mV lower than after 2 us, which errs on the safe side.
+# Eight loaded cycles fit in 0.3 us. The no-load figure is the first valley that
+# lies 30 ns or more after the load falls (its ramp and the decision latency), so a
+# cycle that straddles the release still counts when its valley is a no-load one.
+# One no-load cycle lasts at most about 0.45 us (fast_hot), and the check stops once
+# it has closed after the latest release phase. The tap string still relaxes from
+# its start state with a time constant of about 0.5 us, so the loaded valleys read
+# up to 8 mV lower than after 2 us, which errs on the safe side.
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
          "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u"}
 LOADED = (0.15e-6, 0.45e-6)
-NO_LOAD = (0.45e-6, 1.6e-6)
+NO_LOAD_AFTER = 0.48e-6
 
 # The untrimmed valleys repeat in a pattern of about 0.5 us, so the window spans one.
 UNTRIMMED = dict(CHECK, vstart=3.0, loadoff="1")
 UNTRIMMED_LOADED = (0.25e-6, 0.75e-6)
-STOP = {"search": "0.8u", "check": "1.6u", "untrimmed": "0.75u"}
+STOP = {"search": "0.8u", "check": "1.0u", "untrimmed": "0.75u"}
 MARKER = "v(xdut.ck1)"
 
 
@@ -83,10 +84,31 @@ def write_deck(folder, name, header, values, code):
                 .replace("@PARAMS@", params)
                 .replace("@TSTOP@", STOP[name])
                 .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
+    deck = deck.replace("@SINK@", sink_lines(*LOADED) if name == "check" else "")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     return path
+
+
+def sink_lines(start, stop):
+    """Control lines that print the load sink's mean current in the loaded window."""
+    return (f"meas tran sinkmean AVG i(vsense) FROM={start:g} TO={stop:g} > /dev/null\n"
+            f"let sinkerror = 100 * (sinkmean / {LOAD} - 1)\n"
+            'echo "sink_error_pct = $&sinkerror"\n')
+
+
+def read_sink(output):
+    found = re.findall(r"(?m)^sink_error_pct\s*=\s*(\S+)", output)
+    if len(found) != 1:
+        raise TrimError(f"the check printed {len(found)} sink figures, need 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise TrimError(f"sink figure '{found[0]}' is not a number")
+    if value != value or abs(value) == float("inf"):
+        raise TrimError(f"sink figure '{found[0]}' is not finite")
+    return value
 
 
 def startup_file(folder):
@@ -113,55 +135,6 @@ def simulate(folder, name, deck):
                                            result.stdout + result.stderr):
         raise TrimError(f"{name}: ngspice failed, see {log}")
     return result.stdout
-
-
-def cache_folder(folder):
-    """search_cache beside the corners, under the run's trim folder, or None."""
-    path = os.path.abspath(folder)
-    while path != os.path.dirname(path):
-        if os.path.basename(path) == "trim":
-            return os.path.join(path, "search_cache")
-        path = os.path.dirname(path)
-    return None
-
-
-def deck_key(folder, deck):
-    """Hash of what the search simulates: its deck without comments, and every file it reads."""
-    with open(deck) as handle:
-        text = handle.read().replace(os.path.abspath(folder), "@FOLDER@")
-    lines = [line.rstrip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    digest = hashlib.sha256("\n".join(lines).encode())
-    read = re.findall(r"(?m)^\.include\s+(\S+)", text) + re.findall(r'simulation="([^"]+)"', text)
-    for path in read:
-        with open(path, "rb") as handle:
-            digest.update(path.encode() + b"\0" + handle.read())
-    return digest.hexdigest()
-
-
-def search(folder, deck):
-    """Search output, taken from an earlier corner's identical deck where one ran."""
-    cache = cache_folder(folder)
-    if cache is None:
-        return simulate(folder, "search", deck)
-    os.makedirs(cache, exist_ok=True)
-    key = deck_key(folder, deck)
-    stored = os.path.join(cache, f"{key}.out")
-    with open(os.path.join(cache, f"{key}.lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(stored):
-            with open(stored) as handle:
-                source, _, output = handle.read().partition("\n")
-            if not os.path.isdir(source) or "code_bit0" not in output:
-                raise TrimError(f"garbled search cache entry {stored}")
-            print(f"trim: search taken from {source}", file=sys.stderr)
-            with open(os.path.join(folder, "search.log"), "w") as handle:
-                handle.write(f"not simulated here: the same deck ran in {source}\n")
-            return output
-        output = simulate(folder, "search", deck)
-        with open(stored + ".part", "w") as handle:
-            handle.write(os.path.abspath(folder) + "\n" + output)
-        os.replace(stored + ".part", stored)
-        return output
 
 
 def untrimmed_valley(folder, target):
@@ -193,17 +166,20 @@ def main():
 
     # search the code in test mode at typical
     deck = write_deck(folder, "search", typical, SEARCH, 0)
-    code = read_code(search(folder, deck))
+    code = read_code(simulate(folder, "search", deck))
     print(f"trim: code {code} found", file=sys.stderr)
 
     # check the fused code at the corner
     deck = write_deck(folder, "check", header, CHECK, code)
-    simulate(folder, "check", deck)
+    output = simulate(folder, "check", deck)
     wave = os.path.join(folder, "check.data")
-    for result in (valley.window_valley(wave, *NO_LOAD, marker=MARKER, target=target),
-                   valley.window_valley(wave, *LOADED, marker=MARKER, target=target)):
-        print(f"post_error_mv = {1e3 * (result['furthest'] - target):.3f}")
+    time, vout, ends = valley.load(wave, marker=MARKER)
+    _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+    loaded = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *LOADED), target)
+    print(f"post_error_mv = {1e3 * (no_load - target):.3f}")
+    print(f"post_error_mv = {1e3 * (loaded['furthest'] - target):.3f}")
     print(f"trim_code = {code}")
+    print(f"sink_error_pct = {read_sink(output):.4f}")
 
     # untrimmed part at typical
     if corner == "typical":

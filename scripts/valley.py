@@ -90,6 +90,27 @@ def skip_cycle_minima(time, vout, ends, start, stop):
     return [level for _, level in skip_cycle_valleys(time, vout, ends, start, stop)]
 
 
+def first_valley_after(time, vout, ends, after, stop):
+    """Time and level of the first skip cycle's valley that lies at or after `after`.
+
+    The cycle may start before `after`, so a cycle that straddles a load change
+    still counts when its minimum falls under the new load. It must end by stop.
+    """
+    for first, last in zip(ends, ends[1:]):
+        if last > stop:
+            break
+        if last < after:
+            continue
+        low = bisect.bisect_left(time, first)
+        high = bisect.bisect_right(time, last)
+        if high <= low:
+            continue
+        index = min(range(low, high), key=lambda position: vout[position])
+        if time[index] >= after:
+            return time[index], vout[index]
+    raise WaveformError(f"no skip cycle with its valley after {after:g} s ends by {stop:g} s")
+
+
 def summarise(minima, target, least=2):
     """Mean valley, lowest valley and the valley furthest from target."""
     if len(minima) < least:

@@ -51,6 +51,28 @@ class TypicalHeader(unittest.TestCase):
         output = "code_bit0 = 1.19\ncode_bit1 = 0.01\ncode_bit2 = 0.0\ncode_bit3 = 1.2\ndone_level = 1.2\n"
         self.assertEqual(trim_bench.read_code(output), 9)
 
+    def test_sink_figure(self):
+        print("sink figure read from the check's output, sign kept")
+        self.assertAlmostEqual(trim_bench.read_sink("done_level = 1.2\nsink_error_pct = -0.0312\n"), -0.0312)
+
+    def test_sink_figure_missing_or_twice_fails(self):
+        print("check output without one sink figure fails")
+        for output in ("done_level = 1.2\n", "sink_error_pct = 0.1\nsink_error_pct = 0.2\n"):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.read_sink(output)
+
+    def test_sink_garbled_fails(self):
+        print("garbled sink figure fails")
+        for output in ("sink_error_pct = 0.1%\n", "sink_error_pct = nan\n"):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.read_sink(output)
+
+    def test_sink_lines_only_in_check(self):
+        print("sink lines name the loaded window")
+        lines = trim_bench.sink_lines(0.15e-6, 0.45e-6)
+        self.assertIn("FROM=1.5e-07 TO=4.5e-07", lines)
+        self.assertIn("sink_error_pct", lines)
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)

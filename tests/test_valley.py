@@ -189,5 +189,42 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
 
+class FirstValleyAfter(unittest.TestCase):
+    def cycles(self, valleys):
+        time, vout, ck1 = sawtooth(valleys)
+        return time, vout, valley.burst_ends(time, ck1, 0.6, 15e-9)
+
+    def test_first_after(self):
+        print("first valley after a time, cycles of 100 ns")
+        time, vout, ends = self.cycles([2.990, 2.960, 2.975, 2.950])
+        when, level = valley.first_valley_after(time, vout, ends, 185e-9, 1e-6)
+        self.assertAlmostEqual(level, 2.975, places=6)
+        self.assertAlmostEqual(when, 280e-9, delta=0.2e-9)
+
+    def test_straddling_cycle_counts(self):
+        print("a cycle that starts before the time counts when its valley lies after it")
+        time, vout, ends = self.cycles([2.990, 2.960, 2.975, 2.950])
+        when, level = valley.first_valley_after(time, vout, ends, 100e-9, 1e-6)
+        self.assertAlmostEqual(level, 2.960, places=6)
+        self.assertAlmostEqual(when, 180e-9, delta=0.2e-9)
+
+    def test_unequal_both_orders(self):
+        print("the first valley is taken, not the lowest, in both orders")
+        for valleys, expected in (([2.990, 2.960, 2.975], 2.960), ([2.990, 2.975, 2.960], 2.975)):
+            time, vout, ends = self.cycles(valleys)
+            self.assertAlmostEqual(valley.first_valley_after(time, vout, ends, 150e-9, 1e-6)[1], expected, places=6)
+
+    def test_cycle_past_stop_fails(self):
+        print("no valley closes before the stop")
+        time, vout, ends = self.cycles([2.990, 2.960, 2.975])
+        with self.assertRaises(valley.WaveformError):
+            valley.first_valley_after(time, vout, ends, 185e-9, 250e-9)
+
+    def test_no_ends_fails(self):
+        print("a waveform without bursts fails")
+        with self.assertRaises(valley.WaveformError):
+            valley.first_valley_after([0.0, 1e-9], [3.0, 2.9], [], 0.0, 1e-6)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
