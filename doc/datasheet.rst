@@ -783,7 +783,7 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
      - 2.8841, 3.0002, 3.0994 V
      - 2.8811, 2.9976, 3.0973 V
 
-The figures come from the model bench of the CI run of commit c14ef5b (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.87 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The testbench's load sink draws about 24.5 uA when set to 20 uA, while the model drains exactly 20 uA, which accounts for most of that difference.
+The figures come from the model bench of the CI run of commit c14ef5b (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.87 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The guide "Charge pump regulator verification" (section Real-number model) traces most of that difference to the earlier load sink of the testbench.
 
 The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit c14ef5b. Each instance draws its offset and threshold at typical from those samples (sigma 2.73 mV at the comparator's input, 2.04 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
 

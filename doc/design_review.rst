@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases whose cover is still missed stand on the pending list in signoff/pending.
+The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases 19 to 23 come from the third review, which covered the margins and power, the CI budget, the drawn power path, the macro cell and the erase variant, and cases 24 and 25 are faults of the testbenches themselves. Where a fix belongs to work that is not built yet, the last column names the run that will cover it. Cases whose cover is still missed stand on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - A no-load skip cycle at fast_hot lasts up to 2 us, so a no-load window did not fit in the run, and the CI time was under-counted.
      - major
      - The closed-loop check starts just above the no-load valley, the divider runs at 4 uA, and the CPU time of the whole macro is measured.
-     - trim bench windows, CPU time and CI wall time in the README
+     - trim bench windows, CPU time and CI wall time in the README and in the verification guide (section Simulation cost)
    * - 10
      - An ideal load current source pulled the output below ground before enable.
      - minor
@@ -90,8 +90,8 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
    * - 13
      - The CI budget could not close as planned. The first whole run used 347 CPU minutes (44 minutes on 8 cores), 223 of them in the trim testbench, which simulates 100 us at about 2.2 CPU minutes per us, and the model bench, the drawn-block configurations, the comparator samples, the flow and four faults add 60 to 80 more.
      - major
-     - A whole-run budget of 200 CPU minutes. KLU in every simulation, a divider of 71 rppd in place of 305, a predecoded selector with one NAND2 and inverter a leaf (184 extracted MOS in place of 232, and 424 before its pass PMOS was drawn in two fingers), no kit buffers on the bench pins that reach only the controller, a trim search simulated once for each sample and shared by the three corners, a check that runs loaded first (1.6 us in place of 2.2 us), shorter settle and untrimmed runs, and faults aimed at block testbenches. One extracted deck was timed before the trim bench moved to the extracted core.
-     - CI wall time and CPU minutes per testbench in the README
+     - A whole-run budget of 200 CPU minutes. KLU in every simulation, a divider of 71 rppd in place of 305, a predecoded selector with one NAND2 and inverter a leaf (184 extracted MOS in place of 232, and 424 before its pass PMOS was drawn in two fingers), no kit buffers on the bench pins that reach only the controller, a trim search simulated once for each sample and shared by the three corners (since removed, see case 24), a check that runs loaded first (1.6 us in place of 2.2 us), shorter settle and untrimmed runs, and faults aimed at block testbenches. One extracted deck was timed before the trim bench moved to the extracted core.
+     - CI wall time in the README, and CPU minutes per testbench in the verification guide (section Simulation cost)
    * - 14
      - Planted faults that no check can catch. A comparator input pair with one finger less shifts the offset that the model bench extracts from the same faulty comparator, so model_agreement holds, and a swapped input-pair finger in the layout is invisible to LVS, to capacitance-only extraction and to per-device mismatch.
      - major
@@ -117,3 +117,38 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - major
      - The supply steps from 1.08 V to 1.32 V within one transient, with a window on each side. No deck runs d_cosim twice.
      - row line_high_supply (2.95 to 3.05 V after the step, every corner), stretch row line_regulation
+   * - 19
+     - The macro cell's own configuration could not pass. Its schematic included none of the block files, so extraction and LVS stop on a missing subcircuit. LVS refuses ideal elements, while nine estimated wire capacitors stood in circuits/chargepump.spice, three in skip_driver.spice and thirteen in pump.spice. A ring joining the four supply straps shorts four schematic ports.
+     - blocker
+     - The macro's schematic holds no ideal element and takes the five block files with it. The wire estimates leave the circuits, and the benches of the macro's configuration get the inter-block capacitances of the macro extraction from a generated include. VSS is a ring, and the four straps stay four labelled pins.
+     - not built yet. The macro cell's configuration of kind analog (DRC, LVS, and one row at typical, the regulation valley at 20 uA) will cover it.
+   * - 20
+     - The CI budget could not close. Priced from the per-deck costs of the CI run of commit c14ef5b, the erase rows as first planned add about 134 CPU minutes and the drawn power path 10 to 20, about 300 in all, or 150 minutes on a 2-core machine. A two-level selector tree needs four fingers a switch to stay within 5 kOhm, so it saves about 28 of 184 MOS, not half. One deck for each corner covering regulation, supply and efficiency cannot be used, because the locked rows name the three testbenches.
+     - major
+     - A total of 200 CPU minutes, split into 150 for the present content, 15 for the drawn power path and 35 for the erase variant. The erase variant's closed-loop rows at the outer corners and over mismatch samples run as a make target with committed results, and CI keeps its block rows, its regulation at three corners and its closed-loop rows at typical. The levers are restated from measured costs.
+     - the CI budget: the CPU minutes of every CI run, recorded in the README and in the verification guide (section Simulation cost), and the ci_time row of signoff/pending while a run takes over 150
+   * - 21
+     - The erase pump on the same skip_driver overloads CK2. With the top capacitor on CK1, CK2 drives two flying capacitors and the 1 pF bootstrap capacitor (about 8.1 pF against 4.6 pF) through a final stage of 36 and 14 um, so its edge passes 1.5 ns at slow_cold and its lead over CK1 is lost, which brings back the reverse charge that the lead removed.
+     - major
+     - The erase variant has its own driver block with a CK2 final stage sized like that of CK1 and a re-picked delay cell, run into pump4 with the delay, edge, lead and reverse-charge rows.
+     - not built yet. The skip_driver4 testbench rows at the three corners will cover it.
+   * - 22
+     - Extracting the pump drops its well and isolation-box capacitance. Magic's extraction rules for the kit hold area and perimeter capacitance for poly and metal only, and LVS refuses the schematic's ideal junction capacitors, so the extracted pump would have neither. Removing the 2 x 30 fF on N2 and N3 alone raises the open-circuit level by about 19 mV, against 12 mV of margin at slow_cold.
+     - major
+     - The pump is signed off on the project's own netlist, which is Magic's netlist with the n-well and box junction capacitances added from the drawn areas and perimeters by a committed script.
+     - not built yet. The pump's configuration (LVS of that netlist, and the pump rows on it) will cover it.
+   * - 23
+     - The power targets did not add up to 45 %. Comparator 15 uA and driver 30 uA use 45 of the 46 uA that 45 % leaves above the pump's 176 uA, and the pump strap already draws 5.9 uA above load and divider. With the load sink corrected from 46.9 to 40 uA, the 37.0 % of the CI run of commit c14ef5b becomes about 35.8 % by estimate.
+     - minor
+     - The 46 uA is split into comparator 15 uA, driver and CTM gate charge 23 uA, pump strap 6 uA and the rest 1.2 uA.
+     - the efficiency figures by strap that the efficiency testbench prints, with the stretch row efficiency
+   * - 24
+     - The trim testbench simulated the code search of each sample at one corner and gave it to the other two corners through a search cache, which breaks the rule that testbenches share no results.
+     - major
+     - Every corner's run simulates its own search at typical. The cache and its tests are removed.
+     - the trim testbench (row post_trim_valley_error, and each run's search log)
+   * - 25
+     - The harness's load sink (two 20/1 um sg13_hv NMOS) drew 46.9 uA at 3.0 V when set to 40 uA and 24.5 uA when set to 20 uA (CI run of commit c14ef5b, and an operating point of the sink alone at typical for the 24.5 uA). Its reference side sat near 0.6 V and its output at 3.0 V, so every 40 uA row ran at 17 % more load.
+     - major
+     - A cascoded sg13_hv mirror in the harness and in the pump testbench.
+     - rows named sink_* on the figure sink_error_pct (within 2 % of the setting at the three corners)
