@@ -18,19 +18,21 @@ VTRIM3 trimsource3 0 0
 * start just above the no-load valley
 .param vstart=3.02
 
+* The step stays at 1.4 us because the no-load window holds only two valleys
+* at fast_hot and slow_cold, the fewest that the drift row can read.
 ILOAD vdd loadref PWL(0 0 1.4u 0 1.41u {iload})
 
 .csparam loadsetting={iload}
 
 .control
 save v(vout) v(xdut.ck1) i(vsense)
-tran 0.1n 2.4u
+tran 0.1n 2.0u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(vout) v(xdut.ck1)
 
 * measure the sink in the window
-meas tran sinkmean AVG i(vsense) FROM=1.6u TO=2.4u > /dev/null
+meas tran sinkmean AVG i(vsense) FROM=1.6u TO=2.0u > /dev/null
 let sink_ua = 1e6 * sinkmean
 let sink_error_pct = 100 * (sinkmean / loadsetting - 1)
 echo "sink_ua = $&sink_ua"

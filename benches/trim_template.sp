@@ -13,7 +13,7 @@ Trim bench deck, search and check from one template
 * pins
 VEN ensource 0 {enlevel*vdd}
 VTEST testsource 0 {testlevel*vdd}
-VRST rstsource 0 PWL(0 0 50n 0 50.1n {vdd})
+VRST rstsource 0 PWL(0 0 20n 0 20.1n {vdd})
 VTRIM0 trimsource0 0 {trimbit0*vdd}
 VTRIM1 trimsource1 0 {trimbit1*vdd}
 VTRIM2 trimsource2 0 {trimbit2*vdd}
@@ -30,8 +30,8 @@ CPIN vout 0 {cpin}
 
 .control
 save v(vout) v(xdut.ck1) i(vsense) v(code0) v(code1) v(code2) v(code3) v(done)
-tran 0.1n @TSTOP@
-let last = length(time) - 1
+@BREAK@tran 0.1n @TSTOP@
+@RESUME@let last = length(time) - 1
 let bit0 = v(code0)[last]
 let bit1 = v(code1)[last]
 let bit2 = v(code2)[last]

@@ -37,8 +37,8 @@ LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 # Eight loaded cycles fit in 0.3 us. The no-load figure is the first valley that
 # lies 30 ns or more after the load falls (its ramp and the decision latency), so a
 # cycle that straddles the release still counts when its valley is a no-load one.
-# One no-load cycle lasts at most about 0.45 us (fast_hot), and the check stops once
-# it has closed after the latest release phase. The tap string still relaxes from
+# One no-load cycle lasts at most about 0.45 us (fast_hot), so 1.0 us holds the
+# first no-load valley after the latest release phase. The tap string still relaxes from
 # its start state with a time constant of about 0.5 us, so the loaded valleys read
 # up to 8 mV lower than after 2 us, which errs on the safe side.
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
@@ -46,10 +46,17 @@ CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstar
 LOADED = (0.15e-6, 0.45e-6)
 NO_LOAD_AFTER = 0.48e-6
 
+# The check halts at the first CK1 pulse after 0.5 us and runs on for 60 ns, so
+# that the burst closes the first no-load valley. Without such a pulse it stops at
+# its end time as before.
+BREAK_AFTER = 0.5e-6
+BURST_TAIL = 60e-9
+
 # The untrimmed valleys repeat in a pattern of about 0.5 us, so the window spans one.
 UNTRIMMED = dict(CHECK, vstart=3.0, loadoff="1")
 UNTRIMMED_LOADED = (0.25e-6, 0.75e-6)
-STOP = {"search": "0.8u", "check": "1.0u", "untrimmed": "0.75u"}
+# The search releases RST_N at 20 ns, and DONE rises 631 ns later.
+STOP = {"search": "0.68u", "check": "1.0u", "untrimmed": "0.75u"}
 MARKER = "v(xdut.ck1)"
 
 
@@ -85,6 +92,9 @@ def write_deck(folder, name, header, values, code):
                 .replace("@TSTOP@", STOP[name])
                 .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
     deck = deck.replace("@SINK@", sink_lines(*LOADED) if name == "check" else "")
+    stop = float(STOP[name].rstrip("u")) * 1e-6
+    breaks = break_lines(BREAK_AFTER, BURST_TAIL, stop) if name == "check" else ("", "")
+    deck = deck.replace("@BREAK@", breaks[0]).replace("@RESUME@", breaks[1])
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
@@ -96,6 +106,26 @@ def sink_lines(start, stop):
     return (f"meas tran sinkmean AVG i(vsense) FROM={start:g} TO={stop:g} > /dev/null\n"
             f"let sinkerror = 100 * (sinkmean / {LOAD} - 1)\n"
             'echo "sink_error_pct = $&sinkerror"\n')
+
+
+def break_lines(after, tail, stop):
+    """Control lines that halt the transient at the first pump burst after `after`.
+
+    The first part goes before tran, the second after it. Once the breakpoint
+    has been met, the run resumes for `tail` to let the burst end.
+    """
+    if not 0 < after < stop or tail <= 0:
+        raise TrimError(f"no breakpoint at {after:g} s with a tail of {tail:g} s in a run of {stop:g} s")
+    before = f"stop when time > {after:g} when {MARKER} > 0.6\n"
+    after_lines = ("let halted = time[length(time) - 1]\n"
+                   f"if halted lt {stop * (1 - 1e-6):g}\n"
+                   "  delete all\n"
+                   f"  let resumeto = halted + {tail:g}\n"
+                   "  stop when time > $&resumeto\n"
+                   "  resume\n"
+                   "  echo \"halted_at = $&halted\"\n"
+                   "end\n")
+    return before, after_lines
 
 
 def read_sink(output):
@@ -131,10 +161,21 @@ def simulate(folder, name, deck):
                             env=environment)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small",
-                                           result.stdout + result.stderr):
-        raise TrimError(f"{name}: ngspice failed, see {log}")
+    problem = ngspice_problem(result.returncode, result.stdout + result.stderr)
+    if problem:
+        raise TrimError(f"{name}: {problem}, see {log}")
     return result.stdout
+
+
+def ngspice_problem(returncode, text):
+    """What went wrong in an ngspice run, or None. A breakpoint's halt is no fault."""
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
+    if re.search(r"(?mi)^\s*error|timestep too small|aborted", text):
+        return "ngspice failed"
+    if len(re.findall(r"simulation interrupted", text)) != len(re.findall(r"condition met: stop", text)):
+        return "ngspice stopped without a breakpoint"
+    return None
 
 
 def untrimmed_valley(folder, target):

@@ -1,8 +1,11 @@
 """Typical header of the trim bench"""
 
 import os
+import shutil
 import sys
+import tempfile
 import unittest
+from unittest import mock
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
@@ -76,3 +79,47 @@ class TypicalHeader(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
+
+
+class Breakpoint(unittest.TestCase):
+    def test_break_lines(self):
+        print("check halts at the first CK1 pulse after 0.5 us and runs 60 ns on")
+        before, after = trim_bench.break_lines(0.5e-6, 60e-9, 1.0e-6)
+        self.assertEqual(before, "stop when time > 5e-07 when v(xdut.ck1) > 0.6\n")
+        self.assertIn("let resumeto = halted + 6e-08", after)
+        self.assertIn("if halted lt 9.99999e-07", after)
+        self.assertIn("resume", after)
+
+    def test_break_outside_run_fails(self):
+        print("breakpoint after the end of the run, or without a tail, fails")
+        for arguments in ((1.2e-6, 60e-9, 1.0e-6), (0.0, 60e-9, 1.0e-6), (0.5e-6, 0.0, 1.0e-6)):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.break_lines(*arguments)
+
+    def test_break_lines_only_in_check(self):
+        print("only the check deck carries the breakpoint")
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        netlist = os.path.join(folder, "netlist.spice")
+        with open(netlist, "w") as handle:
+            handle.write("* empty\n")
+        with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+            for name in ("search", "check", "untrimmed"):
+                with open(trim_bench.write_deck(folder, name, "* header\n", {}, 0)) as handle:
+                    deck = handle.read()
+                self.assertNotIn("@BREAK@", deck)
+                self.assertNotIn("@RESUME@", deck)
+                self.assertEqual("stop when time" in deck, name == "check")
+
+    def test_halt_at_breakpoint_passes(self):
+        print("a halt at each met breakpoint is no fault")
+        text = ("9 : condition met: stop  when time > 5e-07\ntran simulation interrupted\n"
+                "10: condition met: stop  when time > 6.4e-07\nsimulation interrupted\n")
+        self.assertIsNone(trim_bench.ngspice_problem(0, text))
+
+    def test_halt_without_breakpoint_fails(self):
+        print("an interrupted run without a met breakpoint fails")
+        text = "9 : condition met: stop  when time > 5e-07\nsimulation interrupted\nsimulation interrupted\n"
+        self.assertIsNotNone(trim_bench.ngspice_problem(0, text))
+        self.assertIsNotNone(trim_bench.ngspice_problem(0, "doAnalyses: TRAN:  Timestep too small\n"))
+        self.assertIsNotNone(trim_bench.ngspice_problem(1, ""))
