@@ -44,16 +44,18 @@ XRST qb outn q vload 0 sg13g2_nor2_1
 * near balance widens the bracket instead of adding a flip. A direction that
 * starts on the new decision has no bracket and counts no flip. INP lags its
 * source by about 0.5 mV on the ramp, and the mean of both directions cancels
-* the lag. Only decisions are judged, so a 100 ps step is enough.
+* the lag. Only decisions are judged, but a 200 ps step moved the flip of two
+* of ten samples by half a ramp step, so the step stays at 100 ps.
 echo "offset run, INP ramped from +15 mV to -15 mV and back"
-tran 100p 1221n
+tran 100p 1186n
 let lastkept = 0
 let firstnew = 0
 let flipsum = 0
 let flips = 0
 let direction = 0
 * cycle n has its rising edge at 1 ns + n * 10 ns; cycles 4 to 58 fall, 64 to
-* 118 rise, each after a few cycles on the ramp
+* 118 rise, each after a few cycles on the ramp, and the run stops 1 ns after
+* the last check at 1185 ns
 while direction lt 2
   let n = 4 + direction*60
   let nend = n + 55

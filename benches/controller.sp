@@ -48,7 +48,9 @@ CWDECIDE decide 0 5f
 
 .control
 save v(rst_n) v(test) v(done) v(sel0) v(sel1) v(sel2) v(sel3) v(code0) v(code1) v(code2) v(code3)
-tran 50p 2600n 0 100p
+* cap the step at 200 ps, so that each 1 ns level window below holds five
+* samples or more
+tran 50p 2592n 0 200p
 
 * read levels and edges through vector masks
 * meas would print each of its results as a figure, so levels are averaged

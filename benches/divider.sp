@@ -57,7 +57,10 @@ while c lt 3
   alter vs1 dc = $&b1
   alter vs2 dc = $&b2
   alter vs3 dc = $&b3
-  tran 0.1n 600n
+
+* the output crosses 3.0 V on the droop at about 511 ns, and the run stops
+* once the tap has followed
+  tran 0.5n 530n
 
 * static figures from the first run, at 3.0 V after 290 ns of settling
   if c eq 0

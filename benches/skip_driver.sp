@@ -50,7 +50,8 @@ VHOLD vhold 0 3.0
 
 .control
 save v(clk) v(ck1) v(ck2) v(vdda) i(vddd)
-tran 20p 720n
+* stop just after cycle 69, the last one judged
+tran 100p 701n
 
 meas tran vsupply avg v(vdda) from=20n to=30n > /dev/null
 let half = vsupply / 2
