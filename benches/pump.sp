@@ -41,21 +41,27 @@ VSENSE pumpout vout 0
 * RHOLD ties VOUT to the bench source (100 Ohm) for the held runs and is
 * opened (1 TOhm, source at 0 V) for the start-up runs, which then begin
 * from an empty output. The held level ramps with the supplies, because the
-* operating point failed with 3.4 V on VOUT and no supply. The sink mirrors
-* IREF.
+* operating point failed with 3.4 V on VOUT and no supply.
 XCLOAD vout 0 cap_cmim w=141.4u l=141.4u
 RHOLD vout vhold 1e12
 VHOLD vhold 0 PWL(0 0 10n 0)
+
+* load sink, the cascoded mirror of the closed-loop testbenches, set by IREF
+.include benches/include/load_sink.sp
 IREF vdda sinkref 0
-XSINKREF sinkref sinkref 0 0 sg13_hv_nmos w=2u l=2u
-XSINK vout sinkref 0 0 sg13_hv_nmos w=2u l=2u
+VSINKSENSE vout sinkdrain 0
+XSINK sinkdrain sinkref 0 load_sink
+
+.csparam loadsetting=40u
 
 .control
-save v(ck1) v(ck2) v(vdda) v(vout) v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.go) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.vb) i(vsense)
+save v(ck1) v(ck2) v(vdda) v(vout) v(xpump.g1) v(xpump.g2) v(xpump.g3) v(xpump.go) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.vb) i(vsense) i(vsinksense)
 
 * start up with no load
 * Near its open-circuit level the output still rises by about 35 mV after
 * 2 us at slow_cold, so the run lasts 3.5 us and voc is taken at its end.
+* This run keeps its 50 ps step, because a 200 ps step raised voc by 0.4 mV
+* at typical. The later runs take 200 ps.
 tran 50p 3.5u
 let worst = 0
 let pair = vecmax(abs(v(xpump.n1) - v(xpump.g1)))
@@ -151,8 +157,8 @@ set vockept = "$&voc"
 set worstkept = "$&worst"
 
 * start up into 40 uA
-alter iref 40u
-tran 50p 1u
+alter iref $&loadsetting
+tran 200p 1u
 let worst = $worstkept
 let pair = vecmax(abs(v(xpump.n1) - v(xpump.g1)))
 if pair gt worst
@@ -239,6 +245,14 @@ if pair gt worst
   let worst = pair
 end
 set worstkept = "$&worst"
+
+* measure the sink at the end of the loaded start-up
+* The held runs below carry no load, so the sink is read here, where the
+* output has come up to 2.7 V (slow_cold) to 4.0 V (fast_hot).
+meas tran sinkmean avg i(vsinksense) from=0.8u to=1u > /dev/null
+meas tran sinklevel avg v(vout) from=0.8u to=1u > /dev/null
+set sinkkept = "$&sinkmean"
+set sinklevelkept = "$&sinklevel"
 alter iref 0
 
 * hold VOUT at 3.4 V
@@ -247,14 +261,14 @@ alter iref 0
 * stage nodes have settled.
 alter rhold 100
 alter @vhold[pwl] = [ 0 0 10n 3.4 ]
-tran 50p 450n
+tran 200p 450n
 meas tran q34 integ i(vsense) from=350n to=450n > /dev/null
 set q34kept = "$&q34"
 
 * hold VOUT at 3.0 V, then let the request end
 alter @vhold[pwl] = [ 0 0 10n 3.0 ]
 alter valways 0
-tran 50p 660n
+tran 200p 660n
 meas tran q30 integ i(vsense) from=340n to=440n > /dev/null
 * The output CTM is the only channel from the pump to its output port,
 * so the port current stands for the CTM current. It also carries the
@@ -277,6 +291,9 @@ let idle_charge_pc = qidle * 1e12
 * step per cycle is the charge of one cycle at 3.0 V on 27 pF
 let step_mv = q30 / 10 / 27p * 1e3
 let stress_v = $worstkept
+let sink_ua = 1e6 * $sinkkept
+let sink_error_pct = 100 * ($sinkkept / loadsetting - 1)
+let sink_level_v = $sinklevelkept
 echo "voc_v = $&voc_v"
 echo "rout_kohm = $&rout_kohm"
 echo "iout3_ua = $&iout3_ua"
@@ -284,5 +301,8 @@ echo "reverse_pct = $&reverse_pct"
 echo "idle_charge_pc = $&idle_charge_pc"
 echo "step_mv = $&step_mv"
 echo "stress_v = $&stress_v"
+echo "sink_ua = $&sink_ua"
+echo "sink_error_pct = $&sink_error_pct"
+echo "sink_level_v = $&sink_level_v"
 .endc
 .end
