@@ -15,7 +15,7 @@ NETLIST = {
     "model": "model and extracted core",
     "comparator": "extracted block", "comparator_offset": "extracted block", "divider": "extracted block",
     "divider_ratio": "extracted block",
-    "tap_selector": "extracted block",
+    "tap_selector": "extracted block", "comparator_noise": "extracted block", "tap_noise": "extracted block",
     "pump": "schematic", "skip_driver": "schematic",
     "controller": "logic in d_cosim", "logic_bench": "logic in Icarus", "reset_test": "logic in Icarus",
     "flow": "routed controller",

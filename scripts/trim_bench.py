@@ -72,7 +72,7 @@ def typical_header(text):
     return text
 
 
-def write_deck(folder, name, header, values, code):
+def write_deck(folder, name, header, values, code, halt=True):
     with open(TEMPLATE) as handle:
         deck = handle.read()
     settings = dict(values)
@@ -93,7 +93,7 @@ def write_deck(folder, name, header, values, code):
                 .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
     deck = deck.replace("@SINK@", sink_lines(*LOADED) if name == "check" else "")
     stop = float(STOP[name].rstrip("u")) * 1e-6
-    breaks = break_lines(BREAK_AFTER, BURST_TAIL, stop) if name == "check" else ("", "")
+    breaks = break_lines(BREAK_AFTER, BURST_TAIL, stop) if name == "check" and halt else ("", "")
     deck = deck.replace("@BREAK@", breaks[0]).replace("@RESUME@", breaks[1])
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -215,7 +215,16 @@ def main():
     output = simulate(folder, "check", deck)
     wave = os.path.join(folder, "check.data")
     time, vout, ends = valley.load(wave, marker=MARKER)
-    _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+    try:
+        _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+    except valley.WaveformError:
+        # A burst that begins under load and runs past the breakpoint halts the
+        # check before any no-load valley, so run it again to its end time.
+        print("trim: the check halted inside a loaded burst, running it to its end", file=sys.stderr)
+        deck = write_deck(folder, "check", header, CHECK, code, halt=False)
+        output = simulate(folder, "check", deck)
+        time, vout, ends = valley.load(wave, marker=MARKER)
+        _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
     loaded = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *LOADED), target)
     print(f"post_error_mv = {1e3 * (no_load - target):.3f}")
     print(f"post_error_mv = {1e3 * (loaded['furthest'] - target):.3f}")

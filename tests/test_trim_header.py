@@ -110,6 +110,8 @@ class Breakpoint(unittest.TestCase):
                 self.assertNotIn("@BREAK@", deck)
                 self.assertNotIn("@RESUME@", deck)
                 self.assertEqual("stop when time" in deck, name == "check")
+            with open(trim_bench.write_deck(folder, "check", "* header\n", {}, 0, halt=False)) as handle:
+                self.assertNotIn("stop when time", handle.read())
 
     def test_halt_at_breakpoint_passes(self):
         print("a halt at each met breakpoint is no fault")
