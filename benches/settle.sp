@@ -26,15 +26,15 @@ ILOAD vdd loadref {iload}
 save v(vout) v(xdut.ck1) i(vsense)
 
 * The slowest corner settles about 1.3 us after enable (1.5 us), so the final
-* level is taken from 1.8 us on. The band is 50 mV wide, and the last few mV of
+* level is taken from 1.7 us on. The band is 50 mV wide, and the last few mV of
 * relaxation of the divider's speed-up capacitors do not move the settling time.
-tran 0.1n 2.2u
+tran 0.1n 2.0u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(vout) v(xdut.ck1)
 
 * measure the sink in the window
-meas tran sinkmean AVG i(vsense) FROM=1.8u TO=2.2u > /dev/null
+meas tran sinkmean AVG i(vsense) FROM=1.7u TO=2.0u > /dev/null
 let sink_ua = 1e6 * sinkmean
 let sink_error_pct = 100 * (sinkmean / loadsetting - 1)
 echo "sink_ua = $&sink_ua"

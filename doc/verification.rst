@@ -8,13 +8,15 @@ Testbenches
 
 The testbenches of the whole macro share one harness (benches/include/harness.sp). It feeds CLK through a kit buffer from a source with 100 ps edges, VREF from 0.600 V through 10 kOhm and 1 pF, and EN and TEST through kit buffers. RST_N and TRIM reach only the controller's input bridges, so they are tied straight to their sources to keep their buffers out of every closed-loop run. The output is loaded by four 70.7 um squares of cap_cmim (30 pF at typical) and a load sink set from {iload}.
 
-The load sink is a cascoded mirror of kit sg13_hv NMOS, which draws its setting within 2 % at 3.0 V and collapses near 0 V as a real load would. The pump testbench uses the same mirror. The closed-loop testbenches print the sink's current error as the figure sink_error_pct, and the rows of the project's own named sink_* hold it within 2 % of the setting at the three corners.
+The load sink is a cascoded mirror of kit sg13_hv NMOS, which draws its setting within 2 % at 3.0 V and collapses near 0 V as a real load would. The closed-loop testbenches print the sink's current error as the figure sink_error_pct, and the rows of the project's own named sink_* hold it within 2 % of the setting at the three corners.
+
+The pump testbench uses the same mirror behind a 0 V source of its own. Its held runs carry no load, so it reads the sink over the last 0.2 us of its start-up into 40 uA, where the output stands at about 2.7 V (slow_cold) to 4.0 V (fast_hot), and prints that level as sink_level_v beside sink_error_pct. The row sink_pump judges it at slow_cold and fast_hot, the corners of the pump's other rows.
 
 The earlier sink was a plain mirror of two 20/1 um sg13_hv NMOS. Its reference side sat near 0.6 V and its output at 3.0 V, so channel-length modulation made it draw 46.9 uA at 3.0 V when set to 40 uA (efficiency testbench, CI run of commit c14ef5b, typical) and 24.5 uA when set to 20 uA (operating point of the sink alone at typical). Every 40 uA row of the CI runs of commits c14ef5b and 4e3684f therefore ran with about 17 % more load than its setting.
 
 The trim testbench (scripts/trim_bench.py, bench trim) runs one deck template twice for each sample. The search runs in test mode with the typical header (the corner's header with its tt, typ and mismatch sections, 27 C and 1.2 V) and finds the code. The check then runs in normal mode with the corner's header and that code. Both runs hold the same devices in the same order, pump included, so the seed draws the same mismatch in both. Every corner's run simulates its own search at typical, and no testbench reads the results of another run. Each run's search log records the search of that run. An earlier version simulated the search once for each sample and gave it to the other two corners through a search cache. The cache and its tests have been removed.
 
-The check runs loaded first and then without load, and it prints post_error_mv for each window (see the datasheet, section Pre-trim and post-trim figures). At typical the testbench also runs the untrimmed code and prints pre_valley_mv from its 40 uA window.
+The check runs loaded first and then without load, and it prints post_error_mv for each window (see the datasheet, section Pre-trim and post-trim figures). The load is released at 0.45 us, and the no-load figure is the first valley at or after 0.48 us. The check halts at the first CK1 pulse after 0.5 us (an ngspice breakpoint) and runs on for 60 ns so that the burst closes that valley, which ends most checks between 0.6 and 0.75 us in place of the 1.0 us end time. Should the halt come inside a burst that began under load, so that no valley lies after 0.48 us, the testbench says so in its log and runs the check again to 1.0 us. The search releases RST_N at 20 ns and stops at 0.68 us, 30 ns after DONE rises. At typical the testbench also runs the untrimmed code and prints pre_valley_mv from its 40 uA window.
 
 Real-number model
 -----------------

@@ -54,10 +54,13 @@ BURST_TAIL = 60e-9
 
 # The untrimmed valleys repeat in a pattern of about 0.5 us, so the window spans one.
 UNTRIMMED = dict(CHECK, vstart=3.0, loadoff="1")
-UNTRIMMED_LOADED = (0.25e-6, 0.75e-6)
+UNTRIMMED_LOADED = (0.15e-6, 0.65e-6)
 # The search releases RST_N at 20 ns, and DONE rises 631 ns later.
-STOP = {"search": "0.68u", "check": "1.0u", "untrimmed": "0.75u"}
+STOP = {"search": "0.68u", "check": "1.0u", "untrimmed": "0.65u"}
 MARKER = "v(xdut.ck1)"
+
+
+STALLED = "ngspice stopped with the time step too small"
 
 
 class TrimError(Exception):
@@ -155,23 +158,50 @@ def startup_file(folder):
 
 def simulate(folder, name, deck):
     print(f"trim: running {name}", file=sys.stderr)
+    output, problem, log = run_ngspice(folder, name, deck)
+
+    # The kit's MOS can stall the time step in a comparator decision that sits
+    # near its balance point, so such a run is repeated once at the tighter
+    # reltol that the kit's notes give. Any other failure stops the bench.
+    if problem == STALLED:
+        print(f"trim: {name} stopped with the time step too small, running it again at reltol=1e-4",
+              file=sys.stderr)
+        with open(deck) as handle:
+            text = tighter_deck(handle.read())
+        deck = os.path.join(folder, f"{name}_reltol.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        output, problem, log = run_ngspice(folder, f"{name}_reltol", deck)
+    if problem:
+        raise TrimError(f"{name}: {problem}, see {log}")
+    return output
+
+
+def run_ngspice(folder, name, deck):
     log = os.path.join(folder, f"{name}.log")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             env=environment)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
-    problem = ngspice_problem(result.returncode, result.stdout + result.stderr)
-    if problem:
-        raise TrimError(f"{name}: {problem}, see {log}")
-    return result.stdout
+    return result.stdout, ngspice_problem(result.returncode, result.stdout + result.stderr), log
+
+
+def tighter_deck(text):
+    """The deck with reltol=1e-4 in place of the header's looser setting."""
+    text, count = re.subn(r"(?m)^(\.option\b.*\breltol=)\S+", r"\g<1>1e-4", text)
+    if count != 1:
+        raise TrimError(f"cannot tighten reltol: {count} option lines set it")
+    return text
 
 
 def ngspice_problem(returncode, text):
     """What went wrong in an ngspice run, or None. A breakpoint's halt is no fault."""
     if returncode != 0:
         return f"ngspice exited with {returncode}"
-    if re.search(r"(?mi)^\s*error|timestep too small|aborted", text):
+    if re.search(r"(?i)timestep too small", text):
+        return STALLED
+    if re.search(r"(?mi)^\s*error|aborted", text):
         return "ngspice failed"
     if len(re.findall(r"simulation interrupted", text)) != len(re.findall(r"condition met: stop", text)):
         return "ngspice stopped without a breakpoint"

@@ -123,5 +123,23 @@ class Breakpoint(unittest.TestCase):
         print("an interrupted run without a met breakpoint fails")
         text = "9 : condition met: stop  when time > 5e-07\nsimulation interrupted\nsimulation interrupted\n"
         self.assertIsNotNone(trim_bench.ngspice_problem(0, text))
-        self.assertIsNotNone(trim_bench.ngspice_problem(0, "doAnalyses: TRAN:  Timestep too small\n"))
+        self.assertEqual(trim_bench.ngspice_problem(0, "doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"),
+                         trim_bench.STALLED)
+        self.assertEqual(trim_bench.ngspice_problem(0, "tran simulation(s) aborted\n"), "ngspice failed")
         self.assertIsNotNone(trim_bench.ngspice_problem(1, ""))
+
+
+class TighterDeck(unittest.TestCase):
+    def test_reltol_tightened(self):
+        print("the repeated run takes reltol=1e-4 and keeps the other options")
+        text = ".title x\n.option seed=3 method=gear reltol=1e-3 xtrtol=7 klu\n.param reltol=5\n"
+        tight = trim_bench.tighter_deck(text)
+        self.assertIn(".option seed=3 method=gear reltol=1e-4 xtrtol=7 klu\n", tight)
+        self.assertIn(".param reltol=5\n", tight)
+
+    def test_no_or_two_reltol_lines_fail(self):
+        print("a deck without one reltol option line fails")
+        for text in (".option seed=3 method=gear\n",
+                     ".option reltol=1e-3\n.option reltol=1e-3\n"):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.tighter_deck(text)
