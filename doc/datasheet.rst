@@ -149,7 +149,7 @@ Corners
 Results
 -------
 
-The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit c14ef5b on this machine (8 cores), which the CI run of commit 4e3684f (changes in documents and the pending list alone) repeated figure for figure, with ten fixed-seed mismatch samples for the trim and sigma rows. "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
+The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit 2f3c523 on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The one missed row of that run, the no-load drift at slow_cold, stands in signoff/pending (see Known shortfalls). "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
 .. results table: begin
 
@@ -165,56 +165,56 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - Status
    * - Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load
      - at least -50, at most 50
-     - -40.69
+     - -36.95
      - mV
-     - fast_hot iload=4e-05 sample 8
+     - slow_cold iload=4e-05 sample 1
      - extracted core
      - met
    * - Pre-trim valley sigma with the untrimmed code at 40 uA
      - at most 35
-     - 17.331
+     - 18.473
      - mV
      - typical iload=4e-05, sigma of 10 samples
      - extracted core
      - met
    * - Peak-to-peak output ripple at 1.32 V and 40 uA
      - at most 200
-     - 106.13
+     - 109.19
      - mV
      - slow_cold iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA
      - at most 3
-     - 1.317
+     - 1.297
      - us
      - slow_cold iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Valley change for a load step from 0 to 40 uA
      - at least -40, at most 40
-     - -28.132
+     - -28.975
      - mV
-     - typical iload=4e-05
+     - slow_cold iload=4e-05
      - extracted core
      - met
    * - Supply current with a 20 uA load
      - at most 300
-     - 195.46
+     - 174.22
      - uA
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, typical corner
      - at least 2.95, at most 3.05
-     - 2.9848
+     - 2.9873
      - V
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, every corner
      - at least 2.95, at most 3.05
-     - 2.979
+     - 2.9811
      - V
      - slow_cold iload=2e-05
      - extracted core
@@ -228,7 +228,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     - 3.866
+     - 1.305
      - mV
      - typical iload=2e-05
      - model and extracted core
@@ -277,31 +277,101 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Efficiency at 40 uA, typical corner
      - at least 45
-     - 36.988
+     - 35.892
      - %
      - typical iload=4e-05
      - extracted core
      - missed (stretch)
    * - Valley change across the supply range 1.08 to 1.32 V at 20 uA
      - at least -20, at most 20
-     - -8.496
+     - -8.639
      - mV
      - slow_cold iload=2e-05
      - extracted core
      - met (stretch)
    * - Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run
      - at least 2.95, at most 3.05
-     - 2.9656
+     - 2.9714
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Last minus first valley of the no-load window before the load step
      - at least -5, at most 5
-     - 1.181
+     - 1.261
      - mV
+     - typical iload=4e-05
+     - extracted core
+     - met
+   * - Last minus first valley of the no-load window before the load step, at slow_cold
+     - at least -5, at most 5
+     - 11.88
+     - mV
+     - slow_cold iload=4e-05
+     - extracted core
+     - missed
+   * - Load sink current minus its setting, the regulation testbench at 20 uA
+     - at least -2, at most 2
+     - 0.0416
+     - %
+     - fast_hot iload=2e-05
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA
+     - at least -2, at most 2
+     - 0.019
+     - %
+     - fast_hot iload=4e-05 vdd=1.32
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA
+     - at least -2, at most 2
+     - 0.020575
+     - %
+     - fast_hot iload=4e-05 temp=-40 vdd=1.08
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the load_step testbench's loaded window at 40 uA
+     - at least -2, at most 2
+     - 0.0173
+     - %
      - fast_hot iload=4e-05
      - extracted core
+     - met
+   * - Load sink current minus its setting, the supply testbench at 20 uA
+     - at least -2, at most 2
+     - 0.0322
+     - %
+     - typical iload=2e-05
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the efficiency testbench at 40 uA
+     - at least -2, at most 2
+     - 0.01585
+     - %
+     - typical iload=4e-05
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the line testbench's low-supply window at 20 uA
+     - at least -2, at most 2
+     - 0.03835
+     - %
+     - fast_hot iload=2e-05
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample
+     - at least -2, at most 2
+     - -0.3846
+     - %
+     - typical iload=4e-05 sample 3
+     - extracted core
+     - met
+   * - Load sink current minus its setting, the pump testbench's start-up into 40 uA over its last 0.2 us
+     - at least -2, at most 2
+     - 0.65175
+     - %
+     - fast_hot
+     - schematic
      - met
    * - Pump open-circuit output with the 30 pF load alone
      - at least 3.9
@@ -312,35 +382,35 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Pump output resistance from two held output levels
      - at most 12
-     - 11.65
+     - 11.646
      - kOhm
      - slow_cold
      - schematic
      - met
    * - Pump current into 3.0 V
      - at least 65
-     - 88.191
+     - 88.334
      - uA
      - slow_cold
      - schematic
      - met
    * - Pump current into 3.0 V
      - at most 216
-     - 168.91
+     - 168.62
      - uA
      - fast_hot
      - schematic
      - met
    * - Output step per pump cycle on 27 pF
      - at most 80
-     - 62.56
+     - 62.452
      - mV
      - fast_hot
      - schematic
      - met
    * - Charge flowing back from VOUT per cycle, share of the forward charge
      - at most 5
-     - 3.3469
+     - 3.3774
      - %
      - slow_cold
      - schematic
@@ -354,14 +424,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Delay from CLK falling to CK1 rising
      - at most 2
-     - 0.8085
+     - 0.8226
      - ns
      - slow_cold
      - schematic
      - met
    * - Worst 10 to 90% rise of CK1 and CK2 into the pump
      - at most 1.5
-     - 0.98322
+     - 0.98662
      - ns
      - slow_cold
      - schematic
@@ -410,7 +480,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Lag of the tap behind a 1.64 mV/ns output ramp, worst code
      - at least -1, at most 1
-     - 0.701
+     - 0.7018
      - ns
      - slow_cold
      - extracted block
@@ -639,13 +709,27 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - fast_hot iload=2e-05
      - model and extracted core
      - met
+   * - Comparator decision noise at its input, the sampled kT/C of the pair's gates and the pair's noise over its integration time, estimate from .noise
+     - at most 500
+     - 452.96
+     - uV
+     - typical
+     - extracted block
+     - met
+   * - Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise
+     - at most 200
+     - 72.564
+     - uV
+     - typical
+     - extracted block
+     - met
 
 .. results table: end
 
 Pre-trim and post-trim figures
 ------------------------------
 
-The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit c14ef5b on the extracted core, which draws the same mismatch in the search and in the check.
+The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit 2f3c523 on the extracted core, which draws the same mismatch in the search and in the check.
 
 .. list-table::
    :header-rows: 1
@@ -654,16 +738,16 @@ The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated se
      - Value
      - Source
    * - Pre-trim valley sigma at 40 uA, typical
-     - 17.3 mV (limit 35 mV)
+     - 18.5 mV (limit 35 mV)
      - trim bench, 10 samples, extracted core
    * - Pre-trim valley range at 40 uA, typical
-     - 2950.1 to 3001.5 mV
+     - 2947.7 to 3018.1 mV
      - trim bench, 10 samples, extracted core
    * - Post-trim valley error, worst single valley of a window
-     - -40.7 to +14.6 mV (limit +-50 mV)
+     - -37.0 to +11.6 mV (limit +-50 mV)
      - trim bench, 10 samples at each of three corners, no load and 40 uA, extracted core
    * - Untrimmed valley at 20 uA
-     - 2.979 to 2.985 V
+     - 2.981 to 2.987 V
      - regulation bench, three corners, nominal devices, extracted core
    * - Flip level of the found code minus 3.000 V
      - +12.6 mV (limit +-15 mV)
@@ -671,7 +755,7 @@ The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated se
 
 The search returns the smallest code whose threshold is at or above 3.000 V, and the code step is 14.2 to 14.6 mV, so the trimmed threshold lies 0 to 14.6 mV above 3.000 V. The valley then sits below the threshold by the loop latency, more at 40 uA than at no load.
 
-The trim check runs loaded first, from 0.15 to 0.45 us, and then without load until 1.6 us. The tap string is still relaxing from the start of the run in the loaded window, with a time constant of about 0.5 us, so the loaded valleys there read up to 8 mV lower than after 2 us (typical, nominal devices, a 2 us scratch run of the check deck). The loaded post-trim figures are therefore conservative by up to that amount.
+The trim check runs loaded first, from 0.15 to 0.45 us, and its no-load figure is the first valley at or after 0.48 us, after which the run halts. The tap string is still relaxing from the start of the run in the loaded window, with a time constant of about 0.5 us, so the loaded valleys there read up to 8 mV lower than after 2 us (typical, nominal devices, a 2 us scratch run of the check deck). The loaded post-trim figures are therefore conservative by up to that amount.
 
 The pre-trim sigma splits by device family as follows (`make sigma-study`, ten fixed seeds for each family, untrimmed check at typical on the extracted core, each family drawn alone):
 
@@ -691,10 +775,47 @@ The pre-trim sigma splits by device family as follows (`make sigma-study`, ten f
 
 The root sum of squares is 22.8 mV. The comparator's offset (2.73 mV at its input in the comparator_offset_sigma row, about 14 mV at the output) is the largest known part of the lv MOS term, and the rest of that term has not been split further. Each family's ten seeds are a fresh draw, and a ten-sample sigma is uncertain by about 23 %, so the all-family row (17.3 mV in the CI run of commit c14ef5b) and the sum of the families differ within that uncertainty. The study ran before the divider's bottom capacitors were re-split; the re-split changed the divider's layout and so the order of its extracted devices, which draw other mismatch from the same seeds, and the divider's ten-sample sigma moved from 2.63 to 2.04 mV at the code-8 threshold (comparator_offset and divider_ratio sample rows).
 
+Noise of the trim decision
+--------------------------
+
+The search decides each bit of the code on one comparison, and ngspice's devices are silent in a transient, so the decision noise is estimated from .noise in two testbenches. Both run without KLU, whose noise analysis returns no vectors. Their figures are estimates, and each row is a row of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - Row
+   * - Comparator decision noise at its input (comparator_noise)
+     - 453 uV
+     - 409 uV
+     - at most 500 uV
+   * - of which the sampled charge on the pair's gates
+     - 417 uV
+     - 385 uV
+     -
+   * - of which the pair's noise over its integration time
+     - 176 uV
+     - 138 uV
+     -
+   * - Integration time, EVAL rising to the latch letting go
+     - 0.60 ns
+     - 0.75 ns
+     -
+   * - Noise at TAP at code 8, as the comparator's gate holds it (tap_noise)
+     - 72.6 uV
+     - 58.0 uV
+     - at most 200 uV
+
+The comparator samples its inputs onto the pair's gates in reset, so the first term is the sampling switch's kT/C, taken as pi/2 times the low-frequency density of the gate difference times its corner frequency. The second term is the input-referred density of the pair in the integrating state (gates held, EVAL high), weighted by the sinc squared of an integrator over the integration time that the testbench's own transient measures at 1 mV of input. The TAP figure integrates the noise of the divider and the selector at code 8, with the output forced at 3.0 V through 100 Ohm, weighted by the transfer from TAP to the comparator's gate, whose sampling switch ends the band near 100 MHz. Before that figure is trusted, the testbench checks that a lone rppd resistor of the divider's top unit makes 4kTR (ratio 1.000 at both corners). In quadrature the two add to 459 uV at typical, below a sixth of the code step at the comparator's input (2.9 mV there, so 480 uV), which is what the comparator's row of 500 uV stands for. The figures come from the CI run named in the Results section.
+
+The model trim (``make model-trim``, sweeps/model_trim.rst) draws a Gaussian noise of that sum at each decision of a second search of every instance, and records how often the code differs from the noiseless search.
+
 Supply current and efficiency
 -----------------------------
 
-The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency bench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit c14ef5b at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us.
+The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency bench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 2f3c523 at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us, with the cascoded load sink drawing 40.006 uA.
 
 .. list-table::
    :header-rows: 1
@@ -704,15 +825,15 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - Limit
      - Source
    * - Efficiency at 40 uA (stretch)
-     - 37.0 %
+     - 35.9 %
      - at least 45 %, missed
      - efficiency bench
    * - Valley change from 1.08 to 1.32 V at 20 uA (stretch)
-     - -8.5 mV at slow_cold, +0.5 mV at typical, +2.0 mV at fast_hot
+     - -8.6 mV at slow_cold, +0.4 mV at typical, +0.6 mV at fast_hot
      - within +-20 mV, met
      - line bench
    * - Supply current at 20 uA
-     - 195.5 uA
+     - 174.2 uA
      - at most 300 uA, met
      - supply bench
 
@@ -722,17 +843,17 @@ The specification states the efficiency at 40 uA and the line regulation as stre
    * - Block at 40 uA
      - Supply current
    * - pump
-     - 56.8 uA
+     - 48.0 uA
    * - skip_driver (CK1 and CK2 drivers, skip latch)
-     - 221.4 uA
+     - 192.3 uA
    * - comparator
-     - 37.4 uA
+     - 37.3 uA
    * - rest (divider, selector, buffers)
      - 1.2 uA
    * - whole macro
-     - 316.7 uA
+     - 278.9 uA
 
-The load mirror of the testbench drew 46.9 uA in the same window when set to 40 uA, and the efficiency counts the power that VOUT delivers into it. The skip_driver's share holds the charge that CK1 and CK2 push into the bottom plates of the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics. It grows with the number of pump cycles, so it is larger at 40 uA than at 20 uA. The comparator draws 37.4 uA against the 10 uA of its plan, because its latch was enlarged to bring the offset sigma under its 4 mV budget.
+The efficiency counts the power that VOUT delivers into the load sink. In the CI runs up to that of commit 26016a8 the testbench's sink was a plain mirror that drew 46.9 uA when set to 40 uA, and the efficiency read 37.0 % with 316.7 uA in all. The skip_driver's share holds the charge that CK1 and CK2 push into the bottom plates of the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics. It grows with the number of pump cycles, so it is larger at 40 uA than at 20 uA. The comparator draws 37.3 uA against the 10 uA of its plan, because its latch was enlarged to bring the offset sigma under its 4 mV budget.
 
 Real-number model
 -----------------
@@ -783,9 +904,9 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
      - 2.8841, 3.0002, 3.0994 V
      - 2.8811, 2.9976, 3.0973 V
 
-The figures come from the model bench of the CI run of commit c14ef5b (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 3.87 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). The guide "Charge pump regulator verification" (section Real-number model) traces most of that difference to the earlier load sink of the testbench.
+The figures come from the model bench of the CI run of commit 2f3c523 (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 1.31 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). With the earlier load sink of the testbench it lay 3.87 mV above (CI run of commit c14ef5b).
 
-The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit c14ef5b. Each instance draws its offset and threshold at typical from those samples (sigma 2.73 mV at the comparator's input, 2.04 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
+The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit 2f3c523. Each instance draws its offset and threshold at typical from those samples (sigma 2.73 mV at the comparator's input, 2.04 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
 
 .. list-table::
    :header-rows: 1
@@ -826,12 +947,12 @@ The model's trim of 500 instances (`make model-trim`, generated report sweeps/mo
      - 4.5 mV
      - -27.9 to -10.0 mV
 
-No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). At slow_cold and 40 uA, 46 instances whose no-load valley lies 12 to 17 mV above 3.000 V settle into a regular skip pattern whose loaded valleys lie about 6 mV below their no-load valley, against 17 to 19 mV for the other 454 instances. This is the small second group at +5 to +10 mV in the plot; the model's waveforms of one such instance and of one of the other group were plotted, and both show single pump cycles at a steady spacing, and the cause of the smaller droop has not been traced further. The model's loaded errors are smaller than those of the trim bench on the transistors (down to -40.7 mV), because its load is exactly 40 uA while the testbench's sink draws 46.9 uA, and because the trim bench's loaded window falls while the tap string still relaxes.
+No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). At slow_cold and 40 uA, 46 instances whose no-load valley lies 12 to 17 mV above 3.000 V settle into a regular skip pattern whose loaded valleys lie about 6 mV below their no-load valley, against 17 to 19 mV for the other 454 instances. This is the small second group at +5 to +10 mV in the plot; the model's waveforms of one such instance and of one of the other group were plotted, and both show single pump cycles at a steady spacing, and the cause of the smaller droop has not been traced further. The model's loaded errors are smaller than those of the trim bench on the transistors (down to -37.0 mV), mostly because the trim bench's loaded window falls while the tap string still relaxes. A second search of every instance with a Gaussian decision noise of 459 uV at the comparator's input (the two noise rows at typical) found another code in 72 of the 500 instances, 40 one code lower and 32 one code higher, and with the noisy code no instance lies outside +-50 mV either (sweeps/model_trim.rst).
 
 Controller
 ----------
 
-trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit c14ef5b it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
+trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit 2f3c523 it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -856,18 +977,18 @@ The slack figures come from the routed database of the same CI run, with wires e
 Known shortfalls
 ----------------
 
-- The efficiency at 40 uA is 37.0 % against the 45 % stretch row (see Supply current and efficiency).
+- The efficiency at 40 uA is 35.9 % against the 45 % stretch row (see Supply current and efficiency).
 - At four crossings of the specification's ranges (`make crossings`) the pump's open-circuit output is 3.854 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.84 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic. These stand in signoff/pending. Three resized pumps met both and were withdrawn for the closed loop at slow_cold (see the note on the crossings in doc/failures). The tap lag stays within -0.783 and 0.701 ns there.
-- When the macro is enabled against an output that is already charged, the first pump cycle fills only part of the stage nodes, and at the next burst the output CTM conducts backwards until N3 rises above VOUT. At slow_cold the first valley after that first idle lies 12.7 mV below the later no-load valleys (scratch load_step run with the load step at 3.4 us, extracted core, nominal devices). The no-load drift is a row at fast_hot only, where it is 1.2 mV.
+- When the macro is enabled against an output that is already charged, the first pump cycle fills only part of the stage nodes, and at the next burst the output CTM conducts backwards until N3 rises above VOUT. At slow_cold the first valley after that first idle lies 11.9 mV below the next no-load valley (load_step bench, CI run of commit 2f3c523, extracted core, nominal devices), so the drift row's slow_cold item misses its +-5 mV and stands in signoff/pending. At typical and fast_hot the drift is 1.3 and -0.4 mV.
 - The pump's open-circuit output at slow_cold is 3.912 V against its 3.9 V row, 12 mV of margin.
-- A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the lowest valley after the step lies 112 mV below the lowest before it, and the valley recovers to within 12 mV of its level before the step by 2.5 us, a time constant of about 0.6 us (line bench, slow_cold, extracted core, CI run of commit c14ef5b).
+- A supply step from 1.08 V to 1.32 V kicks the taps through the selector's gate overlap, the lowest valley after the step lies 103 to 115 mV below the mean valley before it, and the valley recovers with a time constant of about 0.6 us. From 2.9 to 3.4 us the mean valley still lies 8.6 mV below its level before the step at slow_cold (line bench, extracted core, CI run of commit 2f3c523).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.
 
 
 Plots
 -----
 
-Every plot below comes from the waveforms and values of the CI run of commit c14ef5b on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
+Every plot below comes from the waveforms and values of the CI run of commit 2f3c523 on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
 
 .. image:: plots/regulation_corners.png
 .. image:: plots/settle_slow_cold.png

@@ -138,7 +138,7 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - The pump is signed off on the project's own netlist, which is Magic's netlist with the n-well and box junction capacitances added from the drawn areas and perimeters by a committed script.
      - not built yet. The pump's configuration (LVS of that netlist, and the pump rows on it) will cover it.
    * - 23
-     - The power targets did not add up to 45 %. Comparator 15 uA and driver 30 uA use 45 of the 46 uA that 45 % leaves above the pump's 176 uA, and the pump strap already draws 5.9 uA above load and divider. With the load sink corrected from 46.9 to 40 uA, the 37.0 % of the CI run of commit c14ef5b becomes about 35.8 % by estimate.
+     - The power targets did not add up to 45 %. Comparator 15 uA and driver 30 uA use 45 of the 46 uA that 45 % leaves above the pump's 176 uA, and the pump strap already draws 5.9 uA above load and divider. With the load sink corrected from 46.9 to 40 uA, the 37.0 % of the CI run of commit c14ef5b became 35.9 % (efficiency testbench, CI run of commit 2f3c523), close to the 35.8 % estimated.
      - minor
      - The 46 uA is split into comparator 15 uA, driver and CTM gate charge 23 uA, pump strap 6 uA and the rest 1.2 uA.
      - the efficiency figures by strap that the efficiency testbench prints, with the stretch row efficiency
@@ -151,4 +151,4 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - The harness's load sink (two 20/1 um sg13_hv NMOS) drew 46.9 uA at 3.0 V when set to 40 uA and 24.5 uA when set to 20 uA (CI run of commit c14ef5b, and an operating point of the sink alone at typical for the 24.5 uA). Its reference side sat near 0.6 V and its output at 3.0 V, so every 40 uA row ran at 17 % more load.
      - major
      - A cascoded sg13_hv mirror in the harness and in the pump testbench.
-     - rows named sink_* on the figure sink_error_pct (within 2 % of the setting at the three corners)
+     - rows named sink_* on the figure sink_error_pct, within 2 % of the setting at the three corners (sink_pump at the pump testbench's two corners). In the CI run of commit 2f3c523 the worst errors were 0.042 % in the closed-loop testbenches, -0.385 % over the trim samples and 0.652 % in the pump testbench.

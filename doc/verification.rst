@@ -16,7 +16,9 @@ The earlier sink was a plain mirror of two 20/1 um sg13_hv NMOS. Its reference s
 
 The trim testbench (scripts/trim_bench.py, bench trim) runs one deck template twice for each sample. The search runs in test mode with the typical header (the corner's header with its tt, typ and mismatch sections, 27 C and 1.2 V) and finds the code. The check then runs in normal mode with the corner's header and that code. Both runs hold the same devices in the same order, pump included, so the seed draws the same mismatch in both. Every corner's run simulates its own search at typical, and no testbench reads the results of another run. Each run's search log records the search of that run. An earlier version simulated the search once for each sample and gave it to the other two corners through a search cache. The cache and its tests have been removed.
 
-The check runs loaded first and then without load, and it prints post_error_mv for each window (see the datasheet, section Pre-trim and post-trim figures). The load is released at 0.45 us, and the no-load figure is the first valley at or after 0.48 us. The check halts at the first CK1 pulse after 0.5 us (an ngspice breakpoint) and runs on for 60 ns so that the burst closes that valley, which ends most checks between 0.6 and 0.75 us in place of the 1.0 us end time. Should the halt come inside a burst that began under load, so that no valley lies after 0.48 us, the testbench says so in its log and runs the check again to 1.0 us. The search releases RST_N at 20 ns and stops at 0.68 us, 30 ns after DONE rises. At typical the testbench also runs the untrimmed code and prints pre_valley_mv from its 40 uA window.
+The check runs loaded first and then without load, and it prints post_error_mv for each window (see the datasheet, section Pre-trim and post-trim figures). The load is released at 0.45 us, and the no-load figure is the first valley at or after 0.48 us. The check halts at the first CK1 pulse after 0.5 us (an ngspice breakpoint) and runs on for 60 ns so that the burst closes that valley, which ends most checks between 0.6 and 0.75 us in place of the 1.0 us end time. Should the halt come inside a burst that began under load, so that no valley lies after 0.48 us, the testbench says so in its log and runs the check again to 1.0 us. The search releases RST_N at 20 ns and stops at 0.68 us, 30 ns after DONE rises. A search, check or untrimmed run that stops with the time step too small is run once more at reltol=1e-4 and the log says so (see the failure note "Time step stall in a comparator decision of the trim check"). Any other ngspice failure stops the testbench. At typical the testbench also runs the untrimmed code with 40 uA throughout and prints pre_valley_mv, the mean valley from 0.15 to 0.65 us, which spans one 0.5 us pattern of its valleys.
+
+The two noise testbenches, benches/comparator_noise.sp and benches/tap_noise.sp, run .noise around the operating point of the phase that decides, on ngspice's Sparse solver because KLU returns no noise vectors. Each prints its estimate at typical and slow_cold for the rows comparator_noise and tap_noise, and the datasheet (section Noise of the trim decision) describes how the spectra are weighted. The tap testbench first checks that a lone rppd resistor makes 4kTR and stops when it does not.
 
 Real-number model
 -----------------
@@ -46,17 +48,17 @@ At typical the bench also runs benches/regulation.sp (untrimmed code, 20 uA, sta
 
    signoff sim signoff/chargepump.toml model --corner typical --samples 0 -j 1
 
-The datasheet's table holds the figures of the model bench in the CI run of commit c14ef5b. Three single runs of the bench, one a corner, made before the divider's bottom capacitors were re-split, gave the same block figures and a mean_error_mv of 3.61 mV.
+The datasheet's table holds the figures of the model bench in the CI run of commit 2f3c523, which are those of the CI run of commit c14ef5b to the last printed digit. Three single runs of the bench, one a corner, made before the divider's bottom capacitors were re-split, gave the same block figures and a mean_error_mv of 3.61 mV.
 
-V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.91 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.65 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit c14ef5b.
+V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.91 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.65 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit 2f3c523.
 
-In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher (row model_agreement, model and extracted core).
+In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher, and with the cascoded sink in the CI run of commit 2f3c523 it was 1.31 mV higher (row model_agreement, model and extracted core).
 
 The single runs took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of ``signoff sim``). Of the typical run, the regulation deck took 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the run folder).
 
 The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, which is the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, and benches/divider_ratio.sp, which takes the ratios from an operating point. A comparator sample takes about 20 s of CPU time, against 36 s for the whole comparator testbench, and a divider sample about 1 s. The rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner.
 
-The sigmas of the CI run of commit c14ef5b stand in the sigma rows of the README's results table. No sample printed the no-flip value 99, and the offsets lay between -6.0 and 3.1 mV at typical. Over the ten samples, the offset shifted from typical by +0.05 mV at slow_cold and +0.16 mV at fast_hot on average, with 0.42 and 0.28 mV of spread between samples. The code-8 threshold shifted by +0.16 and -2.46 mV with under 0.01 mV of spread (sweeps/model_trim.rst, from the same run). The divider's sigma was 2.63 mV in the CI run of commit 947e732. The divider's bottom capacitors have been re-split since, which changed the layout and the order of the extracted devices, so the same seeds draw other mismatch for each resistor.
+The sigma rows of the README's results table come from the CI run of commit 2f3c523, and the comparator and divider sigmas there equal those of the CI run of commit c14ef5b to the printed digit, from which the sample figures below were read. No sample printed the no-flip value 99, and the offsets lay between -6.0 and 3.1 mV at typical. Over the ten samples, the offset shifted from typical by +0.05 mV at slow_cold and +0.16 mV at fast_hot on average, with 0.42 and 0.28 mV of spread between samples. The code-8 threshold shifted by +0.16 and -2.46 mV with under 0.01 mV of spread (sweeps/model_trim.rst, from the same run). The divider's sigma was 2.63 mV in the CI run of commit 947e732. The divider's bottom capacitors have been re-split since, which changed the layout and the order of the extracted devices, so the same seeds draw other mismatch for each resistor.
 
 Controller testbench and reset test
 -----------------------------------
@@ -183,67 +185,68 @@ The whole bench took 52 to 69 s of wall time and 63 to 83 s of CPU time (user an
 Simulation cost
 ---------------
 
-The CI run of commit c14ef5b (``.ci/run`` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 40 minutes 17 seconds of wall time and 268 CPU minutes (16,003 s of user time and 71 s of system time, from ``/usr/bin/time -v``). Its verdicts were SIGNOFF PASS for the macro (66 of 66 rows, 3 of 3 faults) and for the three drawn blocks. That is 68 CPU minutes over the budget of 200, and a machine with 2 cores would need about 134 minutes, over the 120 in which CI must finish. It stands in signoff/pending as ci_time.
+The CI run of commit 2f3c523 (``.ci/run`` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from ``/usr/bin/time -v``). It ended SIGNOFF OPEN for the macro (77 of 78 items of the specification table, the drift row at slow_cold standing in signoff/pending, and 3 of 3 faults) and SIGNOFF PASS for the three drawn blocks. A machine with 2 cores would need about 100 minutes. The README gives the CPU minutes by testbench against those of the CI run of commit c14ef5b (268 CPU minutes).
 
-The CI run of commit 4e3684f (same circuits, benches and rows, with documents and signoff/pending changed) printed the same table and the same verdicts. It took 36 minutes 17 seconds of wall time and 243 CPU minutes (14,545 s of user time and 61 s of system time) with nothing else running, and a machine with 2 cores would need about 122 minutes.
+The run of commit 584d8da took 226 CPU minutes (13,521 s of user time and 62 s of system time) with the same testbenches except the untrimmed window and the settle end time below, which account for about 4 CPU minutes. Its trim testbench alone took 111 CPU minutes against 90 in the run of commit 2f3c523, so the same work varies by 10 to 20 % between runs on this machine. The 196.9 CPU minutes therefore meet the budget of 200 without margin, and ci_time stays in signoff/pending.
 
-Both runs predate the removal of the search cache and the cascoded load sink, so their trim testbench simulated one search for each sample and not one for each corner. In the run of commit c14ef5b the spans of the run folders of the macro's configuration add up to 264 CPU minutes:
+In the run of commit 2f3c523 the trim testbench's 30 searches took 36.7 CPU minutes (73 s each), its 30 checks 40.9 (82 s each) and its 10 untrimmed runs 12.7 (76 s each). Each corner's run simulates its own search, which costs about 24 CPU minutes more than one search for each sample did. The faults took 243 s of wall time, against 323 s in the run of commit c14ef5b.
+
+Levers taken
+~~~~~~~~~~~~
+
+Each lever was first measured on one deck at one corner, with every figure of that deck compared before and after, and cuts of a window were checked on the waveforms of all three corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 22 38 40
 
-   * - Bench
-     - Runs
-     - CPU minutes
-   * - trim
-     - 31
-     - 136.0
+   * - Testbench
+     - Change
+     - Measured on one deck
+   * - trim, check
+     - halts at the first CK1 pulse after 0.5 us and runs 60 ns on, in place of a 1.6 us run with two no-load cycles
+     - fast_hot, nominal devices: 118 s for 1.0 us, 70 s halted at 0.646 us, both no-load +5.385 mV and loaded -20.081 mV. In the CI run the checks ended between 0.50 and 0.77 us.
+   * - trim, search
+     - RST_N released at 20 ns in place of 50 ns, run stopped at 0.68 us in place of 0.8 us
+     - typical header, nominal devices: 124 s to 114 s, DONE at 651.5 ns, the same code
+   * - trim, untrimmed
+     - window 0.15 to 0.65 us, run stopped at 0.65 us, in place of 0.25 to 0.75 us
+     - the ten typical waveforms of the run of commit 584d8da: pre-trim sigma 18.416 mV to 18.473 mV, mean valley 0.7 mV lower
    * - settle
-     - 3
-     - 21.9
-   * - line
-     - 3
-     - 21.0
+     - stop at 2.0 us with the final window from 1.7 us, in place of 2.6 us and 2.0 us
+     - typical: 396 s to 327 s for a stop at 2.2 us. On the waveforms of the three corners the settling times stay 1.0069, 1.297 and 0.9167 us, and the final valley moves up by 1.6 to 8.0 mV while the tap string relaxes
    * - load_step
-     - 3
-     - 16.5
-   * - ripple
-     - 3
-     - 11.3
+     - stop at 2.0 us, loaded window 1.6 to 2.0 us in place of 1.6 to 2.4 us
+     - typical: 301 s to 252 s, valley change -23.912 to -23.350 mV. At slow_cold -29.169 to -28.975 mV, at fast_hot unchanged
+   * - skip_driver
+     - 100 ps step in place of 20 ps, stop just after cycle 69, the last one judged
+     - typical: 81.0 s to 30.6 s, delay 0.5338 to 0.5353 ns, rise 0.6495 to 0.6510 ns. At slow_cold the delay moved from 0.8085 to 0.8226 ns against its 2 ns row
+   * - divider
+     - 0.5 ns step and a stop at 530 ns in place of 0.1 ns and 600 ns (the tap crossing lies near 511 ns)
+     - typical: 65.7 s to 19.9 s, static figures unchanged, lag -0.6327 to -0.6321 ns. At slow_cold lag 0.7010 to 0.7018 ns
+   * - controller
+     - print step 200 ps in place of 100 ps, stop at 2592 ns
+     - typical: 69.8 s to 44.3 s, errors 0, codes 3, 8 and 7 unchanged
    * - pump
-     - 2
-     - 10.3
-   * - regulation
-     - 3
-     - 9.4
+     - 200 ps steps in the runs after the open-circuit start-up, which keeps 50 ps
+     - typical: 366 s to 291 s, voc 4.3348 V unchanged, rout 12.143 to 12.131 kOhm, reverse charge 2.157 to 2.173 %
    * - comparator_offset
-     - 30
-     - 8.9
-   * - model
-     - 3
-     - 6.4
-   * - cosim
-     - 1
-     - 4.8
-   * - efficiency, divider, supply, skip_driver, comparator, flow, controller, divider_ratio, tap_selector, logic_bench, reset_test
-     - 1 to 30 each
-     - 17.5 together
+     - stop 1 ns after the last check, 1186 ns in place of 1221 ns
+     - the offsets of the three corners unchanged. The saving lies within the spread of the CPU time
 
-The faults took 323 s of wall time. The trim testbench holds more than half of the run. It took 110 CPU minutes in the CI run of commit e643bc2, whose trim decks differ only in the sizes of the divider's four bottom capacitors, and the model bench's typical run took 234 s in place of the 206 s measured before. This machine therefore ran about 15 to 24 % slower than in those runs, and at their speed the whole run would take about 220 CPU minutes, still over the budget. Since the run of commit e643bc2 the model bench (6.4 CPU minutes), the comparator and divider samples at every corner (9.5), the controller's flow (1.2) and the planted faults (323 s of wall time, CPU not measured apart) were added, as the model, controller and fault parts of the specification call for.
+Before, the check ran to 1.6 us and took its no-load figure from two skip cycles. It now takes the first no-load valley at or after 0.48 us alone, which the drift row allows: the last minus the first no-load valley of the load_step testbench is 1.261 mV at typical and -0.397 mV at fast_hot. The testbenches of the macro also got the cascoded load sink, which draws less current than the earlier mirror and so asks for fewer pump cycles in every loaded window.
 
-The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and it moved the mean valley by 1 to 2 mV, so the testbenches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept.
+Levers measured and not taken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives the cost of the trim testbench at typical (one ngspice thread, extracted comparator, divider and tap selector, nominal sample) before and after the changes made for the CI budget. Both runs are ``signoff sim signoff/chargepump.toml trim --corner typical --samples 0`` on this machine while other simulations shared it, and the CPU times are the spans of each deck's files.
+- The load_step testbench's no-load window keeps its length. It holds only two valleys at fast_hot (0.786 and 1.266 us) and at slow_cold (1.057 and 1.367 us), the least that the drift rows read, so the load step stays at 1.4 us.
+- The regulation testbench at 1.0 us in place of 1.4 us ran in 119 s against 133 s at typical (the start costs most of the run) and moved the mean valley by -0.6 mV at typical and -1.1 mV at slow_cold, with the model agreement window cut to match. It was not taken for 11 % of one deck.
+- The ripple testbench with its window ending at 1.0 us in place of 1.4 us read 101.11 mV in place of 109.19 mV at slow_cold (waveform of a scratch run of the same deck), because the largest peak of its irregular skip pattern comes late. It was not taken.
+- The pump's open-circuit start-up at a 200 ps step raised voc by 0.4 mV at typical and 0.6 mV at slow_cold, in the flattering direction, and was not taken.
+- A 50 ps step in the comparator's two decision runs saved 20 % but moved kickback_mv from 4.55 to 4.40 mV, and a 200 ps step in comparator_offset saved 32 % but moved two samples by 0.25 and 0.28 mV and the sigma from 2.73 to 2.83 mV. Neither was taken.
+- The three faults already run the shortest row that catches each (pump_open_circuit in the pump testbench at slow_cold, driver_edges in the skip_driver testbench, logic_bench in Icarus), by reading which testbench prints each figure. No other row reads the flying capacitor's size as directly, so no fault was moved.
 
-==================== ======================== =================== ======================= ==================
-Deck                 Before: simulated, CPU   Before: CPU min/us  After: simulated, CPU   After: CPU min/us
-==================== ======================== =================== ======================= ==================
-search (test mode)   0.8 us, 103 s            2.15                0.8 us, 80 s            1.67
-check at the corner  2.2 us, 300 s            2.27                1.6 us, 152 s           1.58
-untrimmed check      1.0 us, 163 s            2.72                0.75 us, 77 s           1.71
-==================== ======================== =================== ======================= ==================
+Cost of a whole-macro transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cost per microsecond fell by about 28 %, because the selector extracts to 184 MOS in place of 232 (predecoded, one NAND2 and one inverter a leaf) and the bench pins that reach only the controller (RST_N, TRIM, CODE, DONE) lost their kit buffers, 40 MOS in all. The simulated time fell because the check runs loaded first (eight loaded skip cycles, then two no-load cycles at fast_hot after the load is released) and the untrimmed window spans one 0.5 us pattern of its valleys. In those runs the search, which runs at typical in test mode whatever the corner, was simulated once for each sample and taken by the other two corners from the run's search cache when their deck was the same. Every corner's run now simulates its own search, so the trim testbench simulates one search for each check. The settle testbench stops at 2.6 us in place of 4.0 us.
-
-Two earlier CI runs of commit e643bc2, before the model, the controller's benches and the faults were added, took 28 minutes 12 seconds and 26 minutes 34 seconds of wall time and 211 and 200 CPU minutes, with the trim testbench at 110 CPU minutes of run-folder spans. Its 30 checks simulate 1.6 us each at about 1.6 to 2.1 CPU minutes per us, bound by the MOS evaluations of the whole macro. Shorter windows were not taken, because the valleys still drift by a few mV while the tap string relaxes, so a window that ends earlier reads a slightly better figure.
+The CPU time of a whole-macro transient goes into the MOS models (PSP103 through OSDI, about 6 us for each device and Newton iteration), so it scales with the number of MOS and hardly with the time step. A 0.3 us untrimmed trim deck at typical spent 35.3 of its 40.5 s in the matrix load (16,028 Newton iterations, 2,259 equations). Setting a maximum time step of 0.5 or 1 ns removed 40 % of the time points but only 7 to 9 % of the CPU time, and it moved the mean valley by 1 to 2 mV, so the testbenches keep ngspice's default. Trapezoidal integration saved 4 %, and gear is kept. In test mode, with the pump idle, the search costs about as much per microsecond as a loaded check, because the comparator decides every cycle in both.

@@ -21,50 +21,60 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 ## Results
 
-The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of commit c14ef5b (`.ci/run` on a fresh clone, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The CI run of commit 4e3684f, whose changes from c14ef5b are in documents and signoff/pending alone, printed the same table. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells). Rows marked "not measured" have no testbench yet and stand in signoff/pending.
+The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of commit 2f3c523 (`.ci/run` on a fresh clone with an empty HOME, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. That run ended SIGNOFF OPEN for the macro, whose one failed item, the drift row at slow_cold, stands in signoff/pending, and SIGNOFF PASS for the three drawn blocks. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells).
 
-Note that both runs predate two changes to the testbenches. Their load sink was the earlier mirror, which drew 46.9 uA at 3.0 V when set to 40 uA, so every 40 uA row ran with about 17 % more load. Their trim testbench also took the code search of each sample from a cache shared by the three corners, where every corner's run now simulates its own search.
+Every closed-loop row ran with the cascoded load sink, which drew its setting within 0.05 % in the closed-loop testbenches and within 0.4 % in every trim sample (rows sink_*), and every corner's trim run simulated its own search. Earlier CI runs, up to that of commit 26016a8, had a plain mirror that drew 46.9 uA when set to 40 uA, so their 40 uA figures differ from these.
 
 <!-- results table: begin -->
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -40.69 | mV | fast_hot iload=4e-05 sample 8 | -40.69 | 14.577 | extracted core | met |
-| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 17.331 | mV | typical iload=4e-05, sigma of 10 samples | 17.331 | 17.331 | extracted core | met |
-| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 106.13 | mV | slow_cold iload=4e-05 vdd=1.32 | 74.383 | 106.13 | extracted core | met |
-| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.317 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.9567 | 1.317 | extracted core | met |
-| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -28.132 | mV | typical iload=4e-05 | -28.132 | -20.343 | extracted core | met |
-| Supply current with a 20 uA load | at most 300 | 195.46 | uA | typical iload=2e-05 | 195.46 | 195.46 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9848 | V | typical iload=2e-05 | 2.9848 | 2.9848 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.979 | V | slow_cold iload=2e-05 | 2.979 | 2.9848 | extracted core | met |
+| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -36.95 | mV | slow_cold iload=4e-05 sample 1 | -36.95 | 11.555 | extracted core | met |
+| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 18.473 | mV | typical iload=4e-05, sigma of 10 samples | 18.473 | 18.473 | extracted core | met |
+| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 109.19 | mV | slow_cold iload=4e-05 vdd=1.32 | 73.399 | 109.19 | extracted core | met |
+| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.297 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.9167 | 1.297 | extracted core | met |
+| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -28.975 | mV | slow_cold iload=4e-05 | -28.975 | -23.307 | extracted core | met |
+| Supply current with a 20 uA load | at most 300 | 174.22 | uA | typical iload=2e-05 | 174.22 | 174.22 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9873 | V | typical iload=2e-05 | 2.9873 | 2.9873 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9811 | V | slow_cold iload=2e-05 | 2.9811 | 2.9873 | extracted core | met |
 | Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 12.583 | mV | typical | 12.583 | 12.583 | extracted core | met |
-| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 3.866 | mV | typical iload=2e-05 | 3.866 | 3.866 | model and extracted core | met |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 1.305 | mV | typical iload=2e-05 | 1.305 | 1.305 | model and extracted core | met |
 | Failed checks in the self-checking bench of the trim controller around the model | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Trim cases that the self-checking bench ran | at least 16 | 25 |  | typical | 25 | 25 | logic in Icarus | met |
 | Trim controller outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1933 | ns | typical | 0.1933 | 0.1933 | routed controller | met |
 | Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.102 | ns | typical | 0.102 | 0.102 | routed controller | met |
 | Routing and design-rule violations of the routed controller | at most 0 | 0 |  | typical | 0 | 0 | routed controller | met |
-| Efficiency at 40 uA, typical corner | at least 45 | 36.988 | % | typical iload=4e-05 | 36.988 | 36.988 | extracted core | missed (stretch) |
-| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -8.496 | mV | slow_cold iload=2e-05 | -8.496 | 2.031 | extracted core | met (stretch) |
-| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9656 | V | slow_cold iload=2e-05 | 2.9656 | 2.9852 | extracted core | met |
-| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | 1.181 | mV | fast_hot iload=4e-05 | 1.181 | 1.181 | extracted core | met |
+| Efficiency at 40 uA, typical corner | at least 45 | 35.892 | % | typical iload=4e-05 | 35.892 | 35.892 | extracted core | missed (stretch) |
+| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -8.639 | mV | slow_cold iload=2e-05 | -8.639 | 0.609 | extracted core | met (stretch) |
+| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9714 | V | slow_cold iload=2e-05 | 2.9714 | 2.9862 | extracted core | met |
+| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | 1.261 | mV | typical iload=4e-05 | -0.397 | 1.261 | extracted core | met |
+| Last minus first valley of the no-load window before the load step, at slow_cold | at least -5, at most 5 | 11.88 | mV | slow_cold iload=4e-05 | 11.88 | 11.88 | extracted core | missed |
+| Load sink current minus its setting, the regulation testbench at 20 uA | at least -2, at most 2 | 0.0416 | % | fast_hot iload=2e-05 | 0.02555 | 0.0416 | extracted core | met |
+| Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA | at least -2, at most 2 | 0.019 | % | fast_hot iload=4e-05 vdd=1.32 | 0.0131 | 0.019 | extracted core | met |
+| Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA | at least -2, at most 2 | 0.020575 | % | fast_hot iload=4e-05 temp=-40 vdd=1.08 | 0.01275 | 0.020575 | extracted core | met |
+| Load sink current minus its setting, the load_step testbench's loaded window at 40 uA | at least -2, at most 2 | 0.0173 | % | fast_hot iload=4e-05 | 0.0103 | 0.0173 | extracted core | met |
+| Load sink current minus its setting, the supply testbench at 20 uA | at least -2, at most 2 | 0.0322 | % | typical iload=2e-05 | 0.0322 | 0.0322 | extracted core | met |
+| Load sink current minus its setting, the efficiency testbench at 40 uA | at least -2, at most 2 | 0.01585 | % | typical iload=4e-05 | 0.01585 | 0.01585 | extracted core | met |
+| Load sink current minus its setting, the line testbench's low-supply window at 20 uA | at least -2, at most 2 | 0.03835 | % | fast_hot iload=2e-05 | 0.0161 | 0.03835 | extracted core | met |
+| Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample | at least -2, at most 2 | -0.3846 | % | typical iload=4e-05 sample 3 | -0.3846 | 0.3775 | extracted core | met |
+| Load sink current minus its setting, the pump testbench's start-up into 40 uA over its last 0.2 us | at least -2, at most 2 | 0.65175 | % | fast_hot | 0.102 | 0.65175 | schematic | met |
 | Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.9124 | V | slow_cold | 3.9124 | 3.9124 | schematic | met |
-| Pump output resistance from two held output levels | at most 12 | 11.65 | kOhm | slow_cold | 11.65 | 11.65 | schematic | met |
-| Pump current into 3.0 V | at least 65 | 88.191 | uA | slow_cold | 88.191 | 88.191 | schematic | met |
-| Pump current into 3.0 V | at most 216 | 168.91 | uA | fast_hot | 168.91 | 168.91 | schematic | met |
-| Output step per pump cycle on 27 pF | at most 80 | 62.56 | mV | fast_hot | 62.56 | 62.56 | schematic | met |
-| Charge flowing back from VOUT per cycle, share of the forward charge | at most 5 | 3.3469 | % | slow_cold | 3.3469 | 3.3469 | schematic | met |
+| Pump output resistance from two held output levels | at most 12 | 11.646 | kOhm | slow_cold | 11.646 | 11.646 | schematic | met |
+| Pump current into 3.0 V | at least 65 | 88.334 | uA | slow_cold | 88.334 | 88.334 | schematic | met |
+| Pump current into 3.0 V | at most 216 | 168.62 | uA | fast_hot | 168.62 | 168.62 | schematic | met |
+| Output step per pump cycle on 27 pF | at most 80 | 62.452 | mV | fast_hot | 62.452 | 62.452 | schematic | met |
+| Charge flowing back from VOUT per cycle, share of the forward charge | at most 5 | 3.3774 | % | slow_cold | 3.3774 | 3.3774 | schematic | met |
 | Largest voltage between any two terminals of a pump device, bulk included, over start-up, no load and 40 uA | at most 3.3 | 2.8453 | V | fast_hot | 2.8453 | 2.8453 | schematic | met |
-| Delay from CLK falling to CK1 rising | at most 2 | 0.8085 | ns | slow_cold | 0.3806 | 0.8085 | schematic | met |
-| Worst 10 to 90% rise of CK1 and CK2 into the pump | at most 1.5 | 0.98322 | ns | slow_cold | 0.1126 | 0.98322 | schematic | met |
+| Delay from CLK falling to CK1 rising | at most 2 | 0.8226 | ns | slow_cold | 0.3804 | 0.8226 | schematic | met |
+| Worst 10 to 90% rise of CK1 and CK2 into the pump | at most 1.5 | 0.98662 | ns | slow_cold | 0.11163 | 0.98662 | schematic | met |
 | Pump cycles missed or added against the captured decisions | at most 0 | 0 |  | typical | 0 | 0 | schematic | met |
 | Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 2.3562 | ns | slow_cold | 1.3164 | 2.3562 | extracted block | met |
 | Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 2.727 | mV | typical, sigma of 10 samples | 2.727 | 2.727 | extracted block | met |
 | Selector resistance from the selected tap to TAP, worst code | at most 5 | 4.1599 | kOhm | slow_cold | 0.2295 | 4.1599 | extracted block | met |
 | Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
-| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.701 | ns | slow_cold | -0.6327 | 0.701 | extracted block | met |
+| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.7018 | ns | slow_cold | -0.6321 | 0.7018 | extracted block | met |
 | Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 2.0434 | mV | typical, sigma of 10 samples | 2.0434 | 2.0434 | extracted block | met |
 | Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | logic in d_cosim | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold | at most 4 | 2.8111 | mV | slow_cold, sigma of 10 samples | 2.8111 | 2.8111 | extracted block | met |
@@ -97,6 +107,8 @@ Note that both runs predate two changes to the testbenches. Their load sink was 
 | Model threshold of code 13, the output level at which tap 13 equals VREF | at least 3.056, at most 3.086 | 3.0688 | V | fast_hot iload=2e-05 | 3.0688 | 3.0711 | model and extracted core | met |
 | Model threshold of code 14, the output level at which tap 14 equals VREF | at least 3.0702, at most 3.1002 | 3.0831 | V | fast_hot iload=2e-05 | 3.0831 | 3.0853 | model and extracted core | met |
 | Model threshold of code 15, the output level at which tap 15 equals VREF | at least 3.0844, at most 3.1144 | 3.0973 | V | fast_hot iload=2e-05 | 3.0973 | 3.0995 | model and extracted core | met |
+| Comparator decision noise at its input, the sampled kT/C of the pair's gates and the pair's noise over its integration time, estimate from .noise | at most 500 | 452.96 | uV | typical | 409.08 | 452.96 | extracted block | met |
+| Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise | at most 200 | 72.564 | uV | typical | 58.047 | 72.564 | extracted block | met |
 
 <!-- results table: end -->
 
@@ -125,7 +137,26 @@ Run the project's own tests of its measurements and scripts:
 
     make test
 
-The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit c14ef5b took 40 minutes 17 seconds of wall time and 268 CPU minutes on 8 cores, and the CI run of commit 4e3684f took 36 minutes 17 seconds and 243 CPU minutes. Both exceed the budget of 200 CPU minutes, and the overrun stands in signoff/pending as ci_time.
+The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit 2f3c523 took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from `/usr/bin/time -v`) on 8 cores, within the budget of 200. The run of the commit before it, 584d8da, took 226 CPU minutes with benches that differed only in two short cuts (about 4 CPU minutes), so the same run varies by about 10 % on this machine, and a later run may land above 200. The figure stays in signoff/pending as ci_time until a run meets the 150 CPU minutes that the next change of the circuits aims at. The CPU minutes of the macro's run folders, added up by testbench:
+
+| Testbench | Runs | CI run of c14ef5b | CI run of 2f3c523 |
+|---|---|---|---|
+| trim | 30 | 136.0 | 90.3 |
+| line | 3 | 21.0 | 18.4 |
+| settle | 3 | 21.9 | 13.5 |
+| load_step | 3 | 16.5 | 11.1 |
+| pump | 2 | 10.3 | 9.2 |
+| ripple | 3 | 11.3 | 8.3 |
+| regulation | 3 | 9.4 | 8.3 |
+| comparator_offset | 30 | 8.9 | 7.2 |
+| model | 3 | 6.4 | 5.6 |
+| cosim | 1 | 4.8 | 4.1 |
+| efficiency, supply, comparator, skip_driver, flow, controller, divider, tap_selector, divider_ratio, logic_bench, reset_test | 1 to 30 each | 17.5 | 12.0 |
+| comparator_noise, tap_noise | 2 each | not present | 0.2 |
+| all run folders | | 264 | 188.0 |
+| whole `.ci/run` | | 268 | 196.9 |
+
+The verification guide (section Simulation cost) gives what changed for each testbench and the levers that were measured and not taken.
 
 The sweeps and plots below are make targets that CI does not run, and their results are committed:
 
