@@ -208,6 +208,13 @@ def ngspice_problem(returncode, text):
     return None
 
 
+def check_wave(wave):
+    """The check's waveform, its burst ends and its first no-load valley."""
+    time, vout, ends = valley.load(wave, marker=MARKER)
+    _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+    return time, vout, ends, no_load
+
+
 def untrimmed_valley(folder, target):
     """Loaded valleys of the untrimmed check in its window."""
     return valley.window_valley(os.path.join(folder, "untrimmed.data"), *UNTRIMMED_LOADED,
@@ -244,17 +251,15 @@ def main():
     deck = write_deck(folder, "check", header, CHECK, code)
     output = simulate(folder, "check", deck)
     wave = os.path.join(folder, "check.data")
-    time, vout, ends = valley.load(wave, marker=MARKER)
     try:
-        _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+        time, vout, ends, no_load = check_wave(wave)
     except valley.WaveformError:
         # A burst that begins under load and runs past the breakpoint halts the
         # check before any no-load valley, so run it again to its end time.
         print("trim: the check halted inside a loaded burst, running it to its end", file=sys.stderr)
         deck = write_deck(folder, "check", header, CHECK, code, halt=False)
         output = simulate(folder, "check", deck)
-        time, vout, ends = valley.load(wave, marker=MARKER)
-        _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+        time, vout, ends, no_load = check_wave(wave)
     loaded = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *LOADED), target)
     print(f"post_error_mv = {1e3 * (no_load - target):.3f}")
     print(f"post_error_mv = {1e3 * (loaded['furthest'] - target):.3f}")

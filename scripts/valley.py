@@ -96,18 +96,9 @@ def first_valley_after(time, vout, ends, after, stop):
     The cycle may start before `after`, so a cycle that straddles a load change
     still counts when its minimum falls under the new load. It must end by stop.
     """
-    for first, last in zip(ends, ends[1:]):
-        if last > stop:
-            break
-        if last < after:
-            continue
-        low = bisect.bisect_left(time, first)
-        high = bisect.bisect_right(time, last)
-        if high <= low:
-            continue
-        index = min(range(low, high), key=lambda position: vout[position])
-        if time[index] >= after:
-            return time[index], vout[index]
+    for when, level in skip_cycle_valleys(time, vout, ends, float("-inf"), stop):
+        if when >= after:
+            return when, level
     raise WaveformError(f"no skip cycle with its valley after {after:g} s ends by {stop:g} s")
 
 
