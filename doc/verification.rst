@@ -187,7 +187,7 @@ Simulation cost
 
 The CI run of commit 2f3c523 (``.ci/run`` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from ``/usr/bin/time -v``). It ended SIGNOFF OPEN for the macro (77 of 78 items of the specification table, the drift row at slow_cold standing in signoff/pending, and 3 of 3 faults) and SIGNOFF PASS for the three drawn blocks. A machine with 2 cores would need about 100 minutes. The README gives the CPU minutes by testbench against those of the CI run of commit c14ef5b (268 CPU minutes).
 
-The run of commit 584d8da took 226 CPU minutes (13,521 s of user time and 62 s of system time) with the same testbenches except the untrimmed window and the settle end time below, which account for about 4 CPU minutes. Its trim testbench alone took 111 CPU minutes against 90 in the run of commit 2f3c523, so the same work varies by 10 to 20 % between runs on this machine. The CI run of commit 5695268, which changed documents alone and printed the same table, took 217.1 CPU minutes (12,970 s of user time and 58 s of system time) and 32 minutes 56 seconds, with 98.7 CPU minutes in the trim testbench. The present testbenches therefore meet the budget of 200 in one of two runs, and ci_time stays in signoff/pending.
+The run of commit 584d8da took 226 CPU minutes (13,521 s of user time and 62 s of system time) with the same testbenches except the untrimmed window and the settle end time below, which account for about 4 CPU minutes. Its trim testbench alone took 111 CPU minutes against 90 in the run of commit 2f3c523, so the same work varies by 10 to 20 % between runs on this machine. The CI run of commit 5695268, which changed documents alone and printed the same table, took 217.1 CPU minutes (12,970 s of user time and 58 s of system time) and 32 minutes 56 seconds, with 98.7 CPU minutes in the trim testbench. The CI run of commit 43c3c97 (two measurement helpers moved, the same table) took 170.2 CPU minutes (10,163 s of user time and 49 s of system time) and 26 minutes 16 seconds. The present testbenches therefore meet the budget of 200 in two of three runs, and ci_time stays in signoff/pending.
 
 In the run of commit 2f3c523 the trim testbench's 30 searches took 36.7 CPU minutes (73 s each), its 30 checks 40.9 (82 s each) and its 10 untrimmed runs 12.7 (76 s each). Each corner's run simulates its own search, which costs about 24 CPU minutes more than one search for each sample did. The faults took 243 s of wall time, against 323 s in the run of commit c14ef5b.
 

@@ -137,7 +137,7 @@ Run the project's own tests of its measurements and scripts:
 
     make test
 
-The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit 2f3c523 took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from `/usr/bin/time -v`) on 8 cores, within the budget of 200. The CI run of commit 5695268, which changed documents alone and printed the same table, took 32 minutes 56 seconds and 217.1 CPU minutes (12,970 s of user time and 58 s of system time), and the run of commit 584d8da, whose testbenches differed only in two short cuts worth about 4 CPU minutes, took 226. The same work therefore varies by 10 to 15 % between runs on this machine, and the budget of 200 is met in one of the two runs of the present testbenches. The figure stays in signoff/pending as ci_time until a run meets the 150 CPU minutes that the next change of the circuits aims at. The CPU minutes of the macro's run folders (the span of each folder's files, one ngspice thread a run), added up by testbench:
+The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit 2f3c523 took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from `/usr/bin/time -v`) on 8 cores, within the budget of 200. The CI run of commit 5695268, which changed documents alone and printed the same table, took 32 minutes 56 seconds and 217.1 CPU minutes (12,970 s of user time and 58 s of system time), and the run of commit 584d8da, whose testbenches differed only in two short cuts worth about 4 CPU minutes, took 226. The CI run of commit 43c3c97, which moved two measurement helpers without changing a figure and printed the same table, took 26 minutes 16 seconds and 170.2 CPU minutes (10,163 s of user time and 49 s of system time). The same work therefore varies by up to 25 % between runs on this machine, and the budget of 200 is met in two of the three runs of the present testbenches. The figure stays in signoff/pending as ci_time until a run meets the 150 CPU minutes that the next change of the circuits aims at. The CPU minutes of the macro's run folders (the span of each folder's files, one ngspice thread a run), added up by testbench:
 
 | Testbench | Runs in 2f3c523 | CI run of c14ef5b | CI run of 2f3c523 |
 |---|---|---|---|
