@@ -22,14 +22,16 @@ VTRIM3 trimsource3 0 {trimbit3*vdd}
 * load, off in test mode, a pulse of iload in the check
 ILOAD vdd loadref PWL(0 0 {loadon} 0 {loadon+1e-8} {iloadset} {loadoff} {iloadset} {loadoff+1e-8} 0)
 
-* tester: forced level through 100 Ohm with its pin capacitance
-VFORCE force 0 {vforce}
+* tester: forced level through 100 Ohm with its pin capacitance, ramped down
+* through forceknee to forceto in the flip run
+VFORCE force 0 PWL(0 {vforce+forcefrom} {rampstart} {vforce+forcefrom} {rampknee} {vforce+forceknee}
++ {rampstop} {vforce+forceto})
 RFORCE force vout {rforce}
 CPIN vout 0 {cpin}
 
 
 .control
-save v(vout) v(xdut.ck1) i(vsense) v(code0) v(code1) v(code2) v(code3) v(done)
+save v(vout) v(xdut.ck1) i(vsense) v(code0) v(code1) v(code2) v(code3) v(done)@PROBES@
 @BREAK@tran 0.1n @TSTOP@
 @RESUME@let last = length(time) - 1
 let bit0 = v(code0)[last]
@@ -45,6 +47,6 @@ echo "done_level = $&donelevel"
 @SINK@
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(vout) v(xdut.ck1)
+wrdata @WAVE@ v(vout) v(xdut.ck1)@PROBES@
 .endc
 .end

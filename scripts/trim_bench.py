@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: code search at typical, closed-loop check at the corner."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -28,8 +29,10 @@ TYPICAL = [
     (r"(?m)^\.param vdd=\S+\s*$", ".param vdd=1.2"),
 ]
 
+# The tester's ramp starts after the end of every run but the flip run.
 SEARCH = {"testlevel": 1, "enlevel": 0, "rforce": 100, "cpin": "100p", "vstart": "{vforce}",
-          "iloadset": 0, "loadon": "1", "loadoff": "2"}
+          "iloadset": 0, "loadon": "1", "loadoff": "2",
+          "forcefrom": 0, "forceknee": 0, "forceto": 0, "rampstart": "1", "rampknee": "2", "rampstop": "3"}
 LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 
 # The check runs loaded first, because the loaded output settles from vstart within
@@ -42,22 +45,46 @@ LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 # its start state with a time constant of about 0.5 us, so the loaded valleys read
 # up to 8 mV lower than after 2 us, which errs on the safe side.
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
-         "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u"}
-LOADED = (0.15e-6, 0.45e-6)
-NO_LOAD_AFTER = 0.48e-6
+         "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u",
+         "forcefrom": 0, "forceknee": 0, "forceto": 0, "rampstart": "1", "rampknee": "2", "rampstop": "3"}
 
 # The check halts at the first CK1 pulse after 0.5 us and runs on for 60 ns, so
 # that the burst closes the first no-load valley. Without such a pulse it stops at
 # its end time as before.
-BREAK_AFTER = 0.5e-6
 BURST_TAIL = 60e-9
+
+# At 1.32 V the slow devices at -40 C take four or five pump cycles in each
+# burst, so a loaded skip cycle lasts about 0.15 us and a no-load one up to
+# about 0.9 us. The check at the second supply keeps the load for 0.6 us and
+# runs to at most 2 us.
+CHECK_SUPPLY = dict(CHECK, loadoff="0.6u")
+
+# loaded window, no-load valley from, halt from
+WINDOWS = {"check": ((0.15e-6, 0.45e-6), 0.48e-6, 0.5e-6),
+           "check_supply": ((0.15e-6, 0.6e-6), 0.63e-6, 0.65e-6)}
+
+# The flip run holds the found code from the operating point on, so no code
+# change disturbs the taps, and ramps the tester down from 20 mV above its
+# level. Down to 5 mV below it the comparator samples the output 1 mV apart,
+# which the flip row needs, and then 3 mV apart to 40 mV below it, where only
+# codes one or two steps too low flip. The flip level is known to half of that
+# spacing. The comparator's clock starts with the run in the search as well,
+# and the tap string settles from it with about 0.6 us, which moves the
+# thresholds by some 1.5 mV at the output. The ramp therefore waits until
+# 0.4 us, so a flip between 0 and 15 mV falls at 0.45 to 0.6 us, beside the
+# search's last decisions at 0.5 and 0.65 us.
+FLIP = dict(SEARCH, vstart="{vforce+0.02}", forcefrom=0.02, forceknee=-0.005, forceto=-0.04,
+            rampstart="0.4u", rampknee="0.65u", rampstop="0.767u")
+FLIP_FROM = 0.4e-6
+FLIP_PROBES = " v(decide) v(xdut.cmpclk)"
 
 # The untrimmed valleys repeat in a pattern of about 0.5 us, so the window spans one.
 UNTRIMMED = dict(CHECK, vstart=3.0, loadoff="1")
 UNTRIMMED_LOADED = (0.15e-6, 0.65e-6)
 # The search releases RST_N at 20 ns, and DONE rises 631 ns later.
-STOP = {"search": "0.68u", "check": "1.0u", "untrimmed": "0.65u"}
+STOP = {"search": "0.68u", "flip": "0.77u", "check": "1.0u", "check_supply": "2.0u", "untrimmed": "0.65u"}
 MARKER = "v(xdut.ck1)"
+CENTRE = 8
 
 
 STALLED = "ngspice stopped with the time step too small"
@@ -65,6 +92,26 @@ STALLED = "ngspice stopped with the time step too small"
 
 class TrimError(Exception):
     pass
+
+
+def supply_header(text, vdd):
+    """The header with the supply set to vdd."""
+    text, count = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", text)
+    if count != 1:
+        raise TrimError(f"cannot set the supply: {count} lines set vdd")
+    return text
+
+
+def second_supply(setting, corner):
+    """The supply of the second check at this corner, from CORNER=VDD, or None."""
+    name, _, value = setting.partition("=")
+    try:
+        vdd = float(value)
+    except ValueError:
+        raise TrimError(f"second supply '{setting}' is not CORNER=VDD")
+    if not name or not 0.5 < vdd < 2.0:
+        raise TrimError(f"second supply '{setting}' is not CORNER=VDD")
+    return vdd if name == corner else None
 
 
 def typical_header(text):
@@ -81,7 +128,14 @@ def write_deck(folder, name, header, values, code, halt=True):
     settings = dict(values)
     for bit in range(4):
         settings[f"trimbit{bit}"] = (code >> bit) & 1
-    with open(os.path.join(ROOT, "benches", "include", "controller.sp")) as handle:
+
+    # The flip run holds SEL at the code that the fuses would select.
+    controller = "controller.sp"
+    if name == "flip":
+        controller = "fixed_code.sp"
+        for bit in range(4):
+            settings[f"selbit{bit}"] = ((code ^ CENTRE) >> bit) & 1
+    with open(os.path.join(ROOT, "benches", "include", controller)) as handle:
         controller = handle.read().replace("$ROOT", ROOT)
     params = "\n".join(f".param {key}={value}" for key, value in settings.items())
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
@@ -93,10 +147,13 @@ def write_deck(folder, name, header, values, code, halt=True):
                 .replace("@ROOT@", ROOT)
                 .replace("@PARAMS@", params)
                 .replace("@TSTOP@", STOP[name])
+                .replace("@PROBES@", FLIP_PROBES if name == "flip" else "")
                 .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
-    deck = deck.replace("@SINK@", sink_lines(*LOADED) if name == "check" else "")
+    checking = name in WINDOWS
+    loaded, _, halt_after = WINDOWS.get(name, (None, None, None))
+    deck = deck.replace("@SINK@", sink_lines(*loaded) if checking else "")
     stop = float(STOP[name].rstrip("u")) * 1e-6
-    breaks = break_lines(BREAK_AFTER, BURST_TAIL, stop) if name == "check" and halt else ("", "")
+    breaks = break_lines(halt_after, BURST_TAIL, stop) if checking and halt else ("", "")
     deck = deck.replace("@BREAK@", breaks[0]).replace("@RESUME@", breaks[1])
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -208,10 +265,10 @@ def ngspice_problem(returncode, text):
     return None
 
 
-def check_wave(wave):
+def check_wave(wave, no_load_after):
     """The check's waveform, its burst ends and its first no-load valley."""
     time, vout, ends = valley.load(wave, marker=MARKER)
-    _, no_load = valley.first_valley_after(time, vout, ends, NO_LOAD_AFTER, time[-1])
+    _, no_load = valley.first_valley_after(time, vout, ends, no_load_after, time[-1])
     return time, vout, ends, no_load
 
 
@@ -219,6 +276,14 @@ def untrimmed_valley(folder, target):
     """Loaded valleys of the untrimmed check in its window."""
     return valley.window_valley(os.path.join(folder, "untrimmed.data"), *UNTRIMMED_LOADED,
                                 marker=MARKER, target=target)
+
+
+def settled_flip(folder):
+    """Output level at which the flip run's decisions turn high."""
+    table = valley.read_table(os.path.join(folder, "flip.data"))
+    time = valley.column(table, "time")
+    return valley.flip_level(time, valley.column(table, "v(vout)"), valley.column(table, "v(xdut.cmpclk)"),
+                             valley.column(table, "v(decide)"), 0.6, FLIP_FROM)
 
 
 def read_code(output):
@@ -233,13 +298,40 @@ def read_code(output):
     return sum(int(float(found[f"code_bit{bit}"]) > vdd / 2) << bit for bit in range(4))
 
 
-def main():
+def check(folder, name, header, values, code, target):
+    """No-load valley, furthest loaded valley and sink error of a check."""
+    loaded, no_load_after, _ = WINDOWS[name]
+    deck = write_deck(folder, name, header, values, code)
+    output = simulate(folder, name, deck)
+    wave = os.path.join(folder, f"{name}.data")
+    try:
+        time, vout, ends, no_load = check_wave(wave, no_load_after)
+    except valley.WaveformError:
+        # A burst that begins under load and runs past the breakpoint halts the
+        # check before any no-load valley, so run it again to its end time.
+        print(f"trim: {name} halted inside a loaded burst, running it to its end", file=sys.stderr)
+        deck = write_deck(folder, name, header, values, code, halt=False)
+        output = simulate(folder, name, deck)
+        time, vout, ends, no_load = check_wave(wave, no_load_after)
+    minima = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *loaded), target)
+    return no_load, minima["furthest"], read_sink(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--second-supply", metavar="CORNER=VDD",
+                        help="check the fused code again at this supply at that corner")
+    args = parser.parse_args(argv)
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
     target = float(os.environ.get("SIGNOFF_VFORCE", "3.0"))
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     typical = typical_header(header)
+    checks = [("check", "post_error_mv", header, CHECK)]
+    vdd = second_supply(args.second_supply, corner) if args.second_supply else None
+    if vdd is not None:
+        checks.append(("check_supply", "post_error_supply_mv", supply_header(header, vdd), CHECK_SUPPLY))
     startup_file(folder)
 
     # search the code in test mode at typical
@@ -247,24 +339,19 @@ def main():
     code = read_code(simulate(folder, "search", deck))
     print(f"trim: code {code} found", file=sys.stderr)
 
-    # check the fused code at the corner
-    deck = write_deck(folder, "check", header, CHECK, code)
-    output = simulate(folder, "check", deck)
-    wave = os.path.join(folder, "check.data")
-    try:
-        time, vout, ends, no_load = check_wave(wave)
-    except valley.WaveformError:
-        # A burst that begins under load and runs past the breakpoint halts the
-        # check before any no-load valley, so run it again to its end time.
-        print("trim: the check halted inside a loaded burst, running it to its end", file=sys.stderr)
-        deck = write_deck(folder, "check", header, CHECK, code, halt=False)
-        output = simulate(folder, "check", deck)
-        time, vout, ends, no_load = check_wave(wave)
-    loaded = valley.summarise(valley.skip_cycle_minima(time, vout, ends, *LOADED), target)
-    print(f"post_error_mv = {1e3 * (no_load - target):.3f}")
-    print(f"post_error_mv = {1e3 * (loaded['furthest'] - target):.3f}")
+    # flip level of that code with settled taps, at typical
+    if corner == "typical":
+        deck = write_deck(folder, "flip", typical, FLIP, code)
+        simulate(folder, "flip", deck)
+        print(f"settled_flip_mv = {1e3 * (settled_flip(folder) - target):.3f}")
+
+    # check the fused code at the corner, and at the second supply
+    for name, figure, text, values in checks:
+        no_load, loaded, sink = check(folder, name, text, values, code, target)
+        print(f"{figure} = {1e3 * (no_load - target):.3f}")
+        print(f"{figure} = {1e3 * (loaded - target):.3f}")
+        print(f"sink_error_pct = {sink:.4f}")
     print(f"trim_code = {code}")
-    print(f"sink_error_pct = {read_sink(output):.4f}")
 
     # untrimmed part at typical
     if corner == "typical":

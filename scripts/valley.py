@@ -147,6 +147,53 @@ def settle_time(valleys, final, band):
     return settled
 
 
+def crossings(time, signal, threshold, rising=True):
+    """Times at which signal crosses threshold in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if (before < threshold <= after) if rising else (before >= threshold > after):
+            fraction = (threshold - before) / (after - before)
+            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return found
+
+
+def sample(time, signal, when):
+    """Signal at time when, interpolated between its points."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"no sample at {when:g} s")
+    index = bisect.bisect_left(time, when)
+    if time[index] == when:
+        return signal[index]
+    fraction = (when - time[index - 1]) / (time[index] - time[index - 1])
+    return signal[index - 1] + fraction * (signal[index] - signal[index - 1])
+
+
+def flip_level(time, vout, clock, decide, threshold, start):
+    """Output level at which the decisions first turn high on a falling ramp.
+
+    Each rising clock edge after start samples the output, and DECIDE read at
+    the following falling edge holds that sample's decision. The level lies
+    between the samples of the last low decision and the first high one, and
+    their mean is returned.
+    """
+    rising = [edge for edge in crossings(time, clock, threshold) if edge >= start]
+    falling = crossings(time, clock, threshold, rising=False)
+    previous = None
+    for edge in rising:
+        after = bisect.bisect_right(falling, edge)
+        if after == len(falling):
+            break
+        level = sample(time, vout, edge)
+        high = sample(time, decide, falling[after]) > threshold
+        if high:
+            if previous is None:
+                raise WaveformError("the first decision is already high, so the flip lies above the ramp")
+            return (previous + level) / 2
+        previous = level
+    raise WaveformError("no high decision on the ramp, so the flip lies below it")
+
+
 def load(path, marker="v(ck1)", threshold=0.6, gap=15e-9, vout="v(vout)"):
     table = read_table(path)
     time = column(table, "time")

@@ -76,6 +76,100 @@ class TypicalHeader(unittest.TestCase):
         self.assertIn("FROM=1.5e-07 TO=4.5e-07", lines)
         self.assertIn("sink_error_pct", lines)
 
+    def test_supply_header(self):
+        print("second supply replaces the one supply line and keeps the corner")
+        text = trim_bench.supply_header(case(), 1.32)
+        self.assertIn(".param vdd=1.32\n", text)
+        self.assertNotIn("vdd=1.08", text)
+        self.assertIn("mos_ss_mismatch", text)
+        self.assertIn(".temp -40", text)
+
+    def test_supply_header_needs_one_line(self):
+        print("header without a supply line, or with two, fails")
+        for text in (case().replace(".param vdd=1.08\n", ""), case() + ".param vdd=1.2\n"):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.supply_header(text, 1.32)
+
+    def test_second_supply_only_at_its_corner(self):
+        print("second supply applies at its corner alone")
+        self.assertEqual(trim_bench.second_supply("slow_cold=1.32", "slow_cold"), 1.32)
+        self.assertIsNone(trim_bench.second_supply("slow_cold=1.32", "typical"))
+        self.assertIsNone(trim_bench.second_supply("slow_cold=1.32", "fast_hot"))
+
+    def test_second_supply_garbled_fails(self):
+        print("garbled second supply fails")
+        for setting in ("slow_cold", "slow_cold=", "slow_cold=high", "=1.32", "slow_cold=13.2"):
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.second_supply(setting, "slow_cold")
+
+    def test_flip_needs_decide(self):
+        print("flip waveform without DECIDE fails")
+        with tempfile.TemporaryDirectory() as directory:
+            with open(os.path.join(directory, "flip.data"), "w") as handle:
+                handle.write("time v(vout) v(xdut.cmpclk)\n0 3.0 0\n1e-9 3.0 1.2\n")
+            with self.assertRaises(trim_bench.valley.WaveformError):
+                trim_bench.settled_flip(directory)
+
+    def test_flip_waveform_missing_fails(self):
+        print("flip run without its waveform fails")
+        with tempfile.TemporaryDirectory() as directory:
+            with self.assertRaises(trim_bench.valley.WaveformError):
+                trim_bench.settled_flip(directory)
+
+    def test_flip_deck_holds_the_fused_code(self):
+        print("flip deck holds SEL at the code XOR 1000 with the fixed-code controller")
+        with tempfile.TemporaryDirectory() as directory:
+            netlist = os.path.join(directory, "netlist.spice")
+            with open(netlist, "w") as handle:
+                handle.write("* netlist\n")
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+                path = trim_bench.write_deck(directory, "flip", "* header", trim_bench.FLIP, 3)
+            with open(path) as handle:
+                deck = handle.read()
+        for line in (".param selbit0=1", ".param selbit1=1", ".param selbit2=0", ".param selbit3=1",
+                     "VSEL0 asel0 VSS {selbit0*vdd}", "v(decide) v(xdut.cmpclk)", "tran 0.1n 0.77u"):
+            self.assertIn(line, deck)
+        self.assertNotIn("d_cosim", deck)
+
+    def check_deck(self, name, values):
+        with tempfile.TemporaryDirectory() as directory:
+            netlist = os.path.join(directory, "netlist.spice")
+            with open(netlist, "w") as handle:
+                handle.write("* netlist\n")
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+                path = trim_bench.write_deck(directory, name, "* header", values, 5)
+            with open(path) as handle:
+                return handle.read()
+
+    def test_check_deck_windows(self):
+        print("check deck reads the sink in its loaded window and halts after 0.5 us")
+        deck = self.check_deck("check", trim_bench.CHECK)
+        for line in ("FROM=1.5e-07 TO=4.5e-07", "stop when time > 5e-07", ".param loadoff=0.45u",
+                     "tran 0.1n 1.0u", "check.data"):
+            self.assertIn(line, deck)
+
+    def test_second_check_deck_windows(self):
+        print("second check deck keeps the load to 0.6 us and halts after 0.65 us")
+        deck = self.check_deck("check_supply", trim_bench.CHECK_SUPPLY)
+        for line in ("FROM=1.5e-07 TO=6e-07", "stop when time > 6.5e-07", ".param loadoff=0.6u",
+                     "tran 0.1n 2.0u", "check_supply.data"):
+            self.assertIn(line, deck)
+
+    def test_search_deck_keeps_the_controller(self):
+        print("search deck runs the controller in d_cosim and no ramp")
+        with tempfile.TemporaryDirectory() as directory:
+            netlist = os.path.join(directory, "netlist.spice")
+            with open(netlist, "w") as handle:
+                handle.write("* netlist\n")
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+                path = trim_bench.write_deck(directory, "search", "* header", trim_bench.SEARCH, 0)
+            with open(path) as handle:
+                deck = handle.read()
+        self.assertIn("d_cosim", deck)
+        self.assertIn(".param rampstart=1", deck)
+        self.assertNotIn("selbit", deck)
+        self.assertNotIn("v(decide)", deck)
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -226,5 +226,91 @@ class FirstValleyAfter(unittest.TestCase):
             valley.first_valley_after([0.0, 1e-9], [3.0, 2.9], [], 0.0, 1e-6)
 
 
+def flip_ramp(levels, decisions, vdd=1.2):
+    """Clock, output and DECIDE where the sampling edge k sees levels[k].
+
+    The output steps linearly between the levels of neighbouring edges, and
+    DECIDE takes decisions[k] 2 ns after edge k and holds it until the next
+    decision, as the SR latch does.
+    """
+    time, vout, clock, decide = [], [], [], []
+    steps = int(round(PERIOD / STEP))
+    for edge, (level, high) in enumerate(zip(levels, decisions)):
+        following = levels[edge + 1] if edge + 1 < len(levels) else level
+        held = decisions[edge - 1] if edge else False
+        for index in range(steps):
+            offset = index * STEP
+            time.append(edge * PERIOD + offset)
+            vout.append(level + (following - level) * offset / PERIOD)
+            clock.append(vdd if offset < PERIOD / 2 else 0.0)
+            decide.append(vdd if (high if offset >= 2e-9 else held) else 0.0)
+    return time, vout, clock, decide
+
+
+class FlipLevel(unittest.TestCase):
+    # The clock crosses half a time step before each edge, which moves every
+    # sample by 5 uV, so 20 uV is tight against the 0.5 mV that a sample at
+    # the wrong clock edge would move the answer.
+    def ramp(self, threshold, count=30, top=3.015, spacing=1e-3):
+        levels = [top - spacing * edge for edge in range(count)]
+        return levels, [level < threshold for level in levels]
+
+    def test_known_flip(self):
+        print("flip level halfway between the last low and the first high sample")
+        levels, decisions = self.ramp(3.0023)
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        self.assertAlmostEqual(valley.flip_level(time, vout, clock, decide, 0.6, 0.0), 3.0025, delta=2e-5)
+
+    def test_other_flip(self):
+        print("a flip 9 mV lower is found 9 mV lower")
+        levels, decisions = self.ramp(2.9933)
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        self.assertAlmostEqual(valley.flip_level(time, vout, clock, decide, 0.6, 0.0), 2.9935, delta=2e-5)
+
+    def test_spacing_sets_the_answer(self):
+        print("samples 3 mV apart put the flip 1.5 mV below the last low one")
+        levels, decisions = self.ramp(2.9900, spacing=3e-3)
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        self.assertAlmostEqual(valley.flip_level(time, vout, clock, decide, 0.6, 0.0), 2.9895, delta=2e-5)
+
+    def test_first_flip_both_orders(self):
+        print("the first turn to high is taken, whichever comes later")
+        levels = [3.005 - 1e-3 * edge for edge in range(12)]
+        for decisions, expected in (([False] * 3 + [True] + [False] * 3 + [True] * 5, 3.0025),
+                                    ([False] * 6 + [True] + [False] + [True] * 4, 2.9995)):
+            time, vout, clock, decide = flip_ramp(levels, decisions)
+            self.assertAlmostEqual(valley.flip_level(time, vout, clock, decide, 0.6, 0.0), expected, delta=2e-5)
+
+    def test_start_skips_early_edges(self):
+        print("edges before the start are not judged")
+        levels = [3.005 - 1e-3 * edge for edge in range(12)]
+        decisions = [True, True] + [False] * 4 + [True] * 6
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        self.assertAlmostEqual(valley.flip_level(time, vout, clock, decide, 0.6, 15e-9), 2.9995, delta=2e-5)
+        with self.assertRaises(valley.WaveformError):
+            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
+
+    def test_flip_above_ramp_fails(self):
+        print("a flip above the ramp fails")
+        levels, decisions = self.ramp(3.100)
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        with self.assertRaises(valley.WaveformError):
+            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
+
+    def test_flip_below_ramp_fails(self):
+        print("a flip below the ramp fails")
+        levels, decisions = self.ramp(2.900)
+        time, vout, clock, decide = flip_ramp(levels, decisions)
+        with self.assertRaises(valley.WaveformError):
+            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
+
+    def test_rising_ramp_fails(self):
+        print("a rising ramp, whose first decision is high, fails")
+        levels = [2.985 + 1e-3 * edge for edge in range(30)]
+        time, vout, clock, decide = flip_ramp(levels, [level < 3.0023 for level in levels])
+        with self.assertRaises(valley.WaveformError):
+            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
