@@ -40,8 +40,10 @@ LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
-# The divider's script reads its resistor table from the netlist.
+# The divider's script reads its resistor table from the netlist, and the
+# selector's script reads the sizes of its dummy load.
 build/layout/divider.gds: circuits/divider.spice scripts/add_extblock.py
+build/layout/tap_selector.gds: circuits/tap_selector.spice
 
 build/layout/%.gds: layout/%.tcl
 	@echo "layout: drawing $*"

@@ -23,11 +23,11 @@ XB0 sel0 s0src vdd 0 sg13g2_buf_1
 XB1 sel1 s1src vdd 0 sg13g2_buf_1
 XB2 sel2 s2src vdd 0 sg13g2_buf_1
 XB3 sel3 s3src vdd 0 sg13g2_buf_1
-XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap tap_selector
-* The selector's leaves sit in one n-well on T0, 64 x 17.6 um as drawn, whose
+XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap vrefin vout tap_selector
+* The selector's leaves sit in one n-well on VREF, 64 x 22.6 um as drawn, whose
 * junction to the substrate Magic does not extract. The kit's n-well diode
 * of that size stands in for it.
-XWELL t0 0 ddnwpsub w=17.6u l=64u
+XWELL vrefin 0 ddnwpsub w=22.6u l=64u
 XLOW clklow vdd 0 sg13g2_tielo
 Vrefsrc refsrc 0 {vref}
 Rref refsrc vrefin 10k

@@ -28,7 +28,7 @@ XB0 sel0 low vdd 0 sg13g2_buf_1
 XB1 sel1 low vdd 0 sg13g2_buf_1
 XB2 sel2 low vdd 0 sg13g2_buf_1
 XB3 sel3 high vdd 0 sg13g2_buf_1
-XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap tap_selector
+XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap vrefin vout tap_selector
 
 * comparator in reset as the load, its switch on and tracking TAP
 * The reference is outside the macro, so its resistor is noiseless.

@@ -21,7 +21,7 @@ XB0 sel0 s0src vdd 0 sg13g2_buf_1
 XB1 sel1 s1src vdd 0 sg13g2_buf_1
 XB2 sel2 s2src vdd 0 sg13g2_buf_1
 XB3 sel3 s3src vdd 0 sg13g2_buf_1
-XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap tap_selector
+XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 tap vrefin vout tap_selector
 
 * comparator input as the load, held in reset
 XLOW clklow vdd 0 sg13g2_tielo

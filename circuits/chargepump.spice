@@ -11,7 +11,7 @@ XPUMP VDDPUMP VSS CK1 CK2 VOUT pump
 
 * matching core
 XDIVIDER VOUT VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 divider
-XSELECT VDD VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 TAP tap_selector
+XSELECT VDD VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SEL0 SEL1 SEL2 SEL3 TAP VREF VOUT tap_selector
 XCOMPARE VDDCOMPARE VSS CMPCLK VREF TAP OUTP OUTN comparator
 
 * controller clock, stopped outside test mode
@@ -27,6 +27,6 @@ CWCMPCLK CMPCLK VSS 8f
 CWOUTP OUTP VSS 3f
 CWOUTN OUTN VSS 3f
 CWDECIDE DECIDE VSS 10f
-XWELL T0 VSS ddnwpsub w=17.6u l=64u
+XWELL VREF VSS ddnwpsub w=22.6u l=64u
 
 .ends chargepump

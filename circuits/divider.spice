@@ -88,10 +88,10 @@ XB11 B10 VSS VSS rppd w=1u l=50.5u
 * speed-up dividers at both ends of the tap string
 * Each pair divides VOUT in about the resistive ratio of its tap once the body
 * capacitance of the rppd, the selector junctions and the tap wiring are
-* counted. The selector's junctions sit in its n-well on T0, so they couple the
-* taps to one another rather than load them to ground, and the bottom
-* capacitors carry that share. The T0 to T15 split of the bottom capacitance
-* sets the lag of code 0 against code 15.
+* counted. The selector's junctions sit in its n-well on VREF, a quiet node, so
+* they load the taps and TAP much as the bottom capacitors do, which are sized
+* smaller by that share. The T0 to T15 split of the bottom capacitance sets the
+* lag of code 0 against code 15.
 * The top capacitors reach the taps at once, while the share of the top units'
 * body capacitance that they make up for arrives through 585 kOhm some tens of
 * ns later, so the taps ran ahead of a VOUT ramp by about 1.5 ns. XR0 and XR15
@@ -101,11 +101,11 @@ XB11 B10 VSS VSS rppd w=1u l=50.5u
 * capacitance to the substrate loads no tap.
 XCT0 T0 P0 cap_cmim w=19.2u l=19.2u ; 567 fF, large against the rppd body capacitance
 XR0 VOUT P0 VSS rppd w=1u l=11u ; about 3 kOhm, 1.5 ns with the top capacitor
-XCB0A T0 VSS cap_cmim w=22.2u l=22.2u ; about 755 fF, two make 1.51 pF
-XCB0B T0 VSS cap_cmim w=22.2u l=22.2u
+XCB0A T0 VSS cap_cmim w=21.6u l=21.6u ; about 715 fF, two make 1.43 pF
+XCB0B T0 VSS cap_cmim w=21.6u l=21.6u
 XCT15 T15 P15 cap_cmim w=19.2u l=19.2u ; 567 fF
 XR15 VOUT P15 VSS rppd w=1u l=11u
-XCB15A T15 VSS cap_cmim w=27.06u l=27.06u ; about 1.12 pF, two make 2.24 pF, under the 30 um side of one device
-XCB15B T15 VSS cap_cmim w=27.06u l=27.06u
+XCB15A T15 VSS cap_cmim w=25.1u l=25.1u ; about 0.96 pF, two make 1.93 pF, under the 30 um side of one device
+XCB15B T15 VSS cap_cmim w=25.1u l=25.1u
 
 .ends divider

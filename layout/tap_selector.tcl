@@ -6,9 +6,11 @@ cellname create tap_selector
 # Grid
 # All coordinates are in um on the 5 nm grid. Rows from the bottom: a second
 # TAP line, pass NMOS row, VSS rail, NMOS row, code and predecode lines, PMOS
-# row, VDD and T0 rails, pass PMOS row with TAP over it, tap lines T0..T15.
+# row, VDD and VREF rails, pass PMOS row with TAP over it, mirror PMOS row
+# with the MIRROR line, tap lines T0..T15. The two capacitors of the dummy load
+# sit right of the leaves.
 # Columns from the left: code inverters, predecode NOR2 gates, leaves. The leaves sit in an n-well of their
-# own on T0, 1.8 um (NW.b1) from the VDD well of the predecoders.
+# own on VREF, 1.8 um (NW.b1) from the VDD well of the predecoders.
 set code_pitch 2.6
 set first_nor 12.3
 set nor_pitch 3.1
@@ -26,8 +28,14 @@ set pass_fingers 1
 set pass_finger 10.0
 set pass_half [expr {$pass_finger / 2}]
 set y_pass [expr {$y_vdd + 1.7 + $pass_half}]
-set y_taps [expr {$y_pass + $pass_half + 2.0}]
+set mirror_finger 2.0
+set mirror_half [expr {$mirror_finger / 2}]
+set y_mirror [expr {$y_pass + $pass_half + 3.01 + $mirror_half}]
+set y_dummy [expr {$y_mirror - 0.45}]
+set y_taps [expr {$y_mirror + $mirror_half + 2.2}]
 set width [expr {$first_leaf + 16 * $leaf_pitch}]
+set x_plates [expr {$width + 10.0}]
+set y_plates 20.0
 set y_tap [expr {$y_pass - 0.4}]
 
 proc rect {layer x1 y1 x2 y2} {
@@ -126,6 +134,22 @@ set nand_n [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 2 guard
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 set_y_to_guard 1.0]
 set pass_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $pass_finger l 0.13 nf $pass_fingers guard 1 \
     topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
+set mirror_p [magic::gencell_makecell sg13g2::sg13_lv_pmos w $mirror_finger l 0.13 nf 1 guard 1 \
+    topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 set_y_to_guard 0.7]
+
+# The dummy load's capacitors take their sizes from the netlist, whose XDB and
+# XDT lines must keep their form.
+set netlist [open circuits/tap_selector.spice]
+while {[gets $netlist line] >= 0} {
+    if {[regexp {^XD[BT]\s+MIRROR\s+(VSS|VOUT)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> plate w l]} {
+        set dummy_size($plate) $w
+        set dummy_cell($plate) [magic::gencell_makecell sg13g2::cap_cmim w $w l $l nx 1]
+    }
+}
+close $netlist
+if {![info exists dummy_cell(VSS)] || ![info exists dummy_cell(VOUT)]} {
+    error "tap_selector: no XDB or XDT line in circuits/tap_selector.spice"
+}
 
 load tap_selector
 edit
@@ -136,15 +160,14 @@ proc place {cell x y} {
 
 # Rails, wells and lines
 # Lines 0 to 7 carry the code and end at the leaves, lines 8 to 15 carry the
-# predecoded A0..A3 and B0..B3 and start at the NOR2 gates. The T0 rail feeds
-# the leaves' pull-ups, wells and rings, and it joins the T0 line at x_link.
+# predecoded A0..A3 and B0..B3 and start at the NOR2 gates. The VREF rail feeds
+# the leaves' pull-ups, wells and rings, and its pin is at the right edge.
 set x_vdd_end [expr {$first_leaf - 2.7}]
-set x_link [expr {$first_leaf - 1.0}]
 hline m1 0 $width [expr {$y_vss + 0.14}] 0.14
 hline m1 0 [expr {$first_leaf - 2.0}] [expr {$y_vdd + 0.14}] 0.14
 hline m1 [expr {$first_leaf - 1.5}] $width [expr {$y_vdd + 0.14}] 0.14
 rect nwell 0 [expr {$y_pmos - 2.235}] $x_vdd_end [expr {$y_vdd + 0.5}]
-rect nwell $first_leaf [expr {$y_pmos - 2.235}] $width [expr {$y_pass + $pass_half + 1.435}]
+rect nwell $first_leaf [expr {$y_pmos - 2.235}] $width [expr {$y_mirror + $mirror_half + 1.435}]
 for {set j 0} {$j < 8} {incr j} {
     hline m3 0 [expr {$first_leaf - 0.3}] [expr {$y_code + $j * $line_pitch}] 0.15
 }
@@ -152,6 +175,7 @@ for {set j 8} {$j < 16} {incr j} {
     hline m3 [expr {$first_nor - 1.0}] $width [expr {$y_code + $j * $line_pitch}] 0.15
 }
 hline m3 0 $width $y_tap 0.15
+hline m3 $first_leaf [expr {$x_plates + 0.3}] $y_dummy 0.15
 
 # The pass NMOS reach TAP through a second line below their row and a single
 # Metal4 riser, because a riser in every leaf would load TAP more.
@@ -163,9 +187,6 @@ via via3 $x_tap_link $y_tap
 for {set j 0} {$j < 16} {incr j} {
     hline m3 0 $width [expr {$y_taps + $j * $line_pitch}] 0.15
 }
-stack $x_link [expr {$y_vdd + 0.14}]
-vline m4 $x_link [expr {$y_vdd - 0.06}] [expr {$y_taps + 0.2}] 0.13
-via via3 $x_link $y_taps
 
 # Code inverters
 # Line 2i carries SELi and line 2i+1 its complement SBi.
@@ -234,10 +255,10 @@ for {set n 0} {$n < 8} {incr n} {
 
 # Leaves
 # Each leaf is a NAND2 of one A line and one B line that drives the pass PMOS
-# gate between T0 and VSS. The NAND2 pull-ups are in parallel with ENB on the
+# gate between VREF and VSS. The NAND2 pull-ups are in parallel with ENB on the
 # middle strip, the series NMOS pair runs from VSS at the left strip to ENB at
 # the right. The pass NMOS pair is drawn from the same cell below the VSS rail,
-# outside the T0 well, from the tap at its left strip to TAP at its right, and
+# outside the VREF well, from the tap at its left strip to TAP at its right, and
 # its gates take the A and B lines on two Metal2 risers right of ENB.
 for {set leaf 0} {$leaf < 16} {incr leaf} {
     set x0 [expr {$first_leaf + $leaf * $leaf_pitch}]
@@ -274,12 +295,28 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     hline m2 [expr {$x_nand + 0.36}] [expr {$x_enb + 0.1}] $y_low
     set y_high [drain_via $x_nand [expr {$y_pmos + 0.175}] 1]
     hline m2 [expr {$x_nand - 0.15}] [expr {$x_enb + 0.1}] $y_high
-    vline m2 $x_enb [expr {$y_low - 0.1}] [expr {$y_pass - $pass_half}]
+    vline m2 $x_enb [expr {$y_low - 0.1}] [expr {$y_mirror - $mirror_half}]
 
     # Join the pass PMOS gate to ENB
     set span [expr {0.51 * $pass_fingers / 2}]
     rect m2 [expr {$x_pp - $span + 0.155}] [expr {$y_pass - $pass_half - 0.27}] \
         [expr {max($x_pp + $span - 0.155, $x_enb + 0.1)}] [expr {$y_pass - $pass_half + 0.02}]
+
+    # Join the mirror PMOS gate to ENB and tie its ring to the pass PMOS ring
+    place $mirror_p $x_pp $y_mirror
+    rect m2 [expr {$x_pp - $span + 0.155}] [expr {$y_mirror - $mirror_half - 0.27}] \
+        [expr {max($x_pp + $span - 0.155, $x_enb + 0.1)}] [expr {$y_mirror - $mirror_half + 0.02}]
+    stub $x_pp [expr {$y_pass + $pass_half + 1.005}] [expr {$y_mirror - $mirror_half - 1.005}]
+
+    # Take the mirror PMOS left strip to DUMMY and its right strip up to the mirror tap
+    via via1 [expr {$x_pp - $span}] $y_dummy
+    pad m2 [expr {$x_pp - $span}] $y_dummy
+    via via2 [expr {$x_pp - $span}] $y_dummy
+    set y_mirror_tap [expr {$y_mirror + 0.45}]
+    stack [expr {$x_pp + $span}] $y_mirror_tap
+    set y_line [expr {$y_taps + (15 - $leaf) * $line_pitch}]
+    vline m4 [expr {$x_pp + $span}] [expr {$y_mirror_tap - 0.2}] [expr {$y_line + 0.2}] 0.13
+    via via3 [expr {$x_pp + $span}] $y_line
 
     # Take the left strip to the tap and the right strip to TAP
     set x_tk [expr {$x_pp - $span}]
@@ -317,6 +354,45 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
     via via3 $x_tk $y_line
 }
 
+# Dummy load
+# A cap_cmim cell has its top plate (TopMetal1) as its first pin and its bottom
+# plate (Metal5) as its second. Both top plates are MIRROR and meet on a via
+# stack between the two cells, and each bottom plate leaves downwards on
+# Metal5 to a via4 2.5 um clear of the MIM.
+proc cut {layer x y size} {
+    rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+}
+
+proc plate_lead {x y_edge} {
+    set y_via [expr {$y_edge - 2.5}]
+    rect m5 [expr {$x - 1.0}] [expr {$y_via - 0.6}] [expr {$x + 1.0}] $y_edge
+    cut via4 $x $y_via 0.4
+    rect m4 [expr {$x - 0.3}] [expr {$y_via - 0.3}] [expr {$x + 0.3}] [expr {$y_via + 0.3}]
+    return $y_via
+}
+
+set x_vout [expr {$x_plates - 3.0 - $dummy_size(VOUT) / 2}]
+set x_vss [expr {$x_plates + 3.0 + $dummy_size(VSS) / 2}]
+place $dummy_cell(VOUT) $x_vout $y_plates
+place $dummy_cell(VSS) $x_vss $y_plates
+rect m6 [expr {$x_plates - 5.0}] [expr {$y_plates - 1.0}] [expr {$x_plates + 5.0}] [expr {$y_plates + 1.0}]
+cut via5 $x_plates $y_plates 1.4
+rect m5 [expr {$x_plates - 1.0}] [expr {$y_plates - 1.0}] [expr {$x_plates + 1.0}] [expr {$y_plates + 1.0}]
+cut via4 $x_plates $y_plates 0.4
+vline m4 $x_plates [expr {$y_plates - 0.3}] [expr {$y_dummy + 0.2}] 0.3
+via via3 $x_plates $y_dummy
+
+# Take the VSS plate down to the VSS rail, which runs on under it
+set y_via [plate_lead $x_vss [expr {$y_plates - $dummy_size(VSS) / 2}]]
+hline m1 $width [expr {$x_vss + 0.5}] [expr {$y_vss + 0.14}] 0.14
+vline m4 $x_vss [expr {$y_vss + 0.14 - 0.3}] $y_via 0.3
+stack $x_vss [expr {$y_vss + 0.14}]
+pad m1 $x_vss [expr {$y_vss + 0.14}]
+
+# Take the VOUT plate down to its pin
+set y_via [plate_lead $x_vout [expr {$y_plates - $dummy_size(VOUT) / 2}]]
+vline m4 $x_vout -1.0 $y_via 0.3
+
 # Ports, in the schematic's order
 proc port_label {name index layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -334,6 +410,8 @@ for {set i 0} {$i < 4} {incr i} {
     port_label SEL$i [expr {19 + $i}] m3 0.3 [expr {$y_code + 2 * $i * $line_pitch}]
 }
 port_label TAP 23 m3 0.3 $y_tap
+port_label VREF 24 m1 [expr {$width - 0.3}] [expr {$y_vdd + 0.14}]
+port_label VOUT 25 m4 $x_vout -0.7
 
 # Write the GDS
 file mkdir build/layout
