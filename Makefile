@@ -53,7 +53,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Plot the drawn blocks for the datasheet
 layout-plots: layout
-	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -5 103 46.5
+	python3 scripts/plot_layout.py build/layout/tap_selector.gds doc/plots/layout_tap_selector.png --box 0 -5 127 48 --size 1500 640
 	python3 scripts/plot_layout.py build/layout/divider.gds doc/plots/layout_divider.png --size 900 760
 	python3 scripts/plot_layout.py build/layout/comparator.gds doc/plots/layout_comparator.png --size 1100 780
 

@@ -7,9 +7,9 @@ Line regulation across the supply range at 20 uA
 * supplies stepped from 1.08 V to 1.32 V in 100 ns within the run
 * A second run after an ngspice reset left the d_cosim controller's outputs at
 * zero, so both supply levels are measured in one transient. The selector's
-* wells and off gates sit on T0, so the step no longer kicks the taps, and the
-* valleys settle into their high-supply pattern within 0.3 us of the step's
-* start at every corner. The high window starts there.
+* wells and off gates sit on VREF, so the step no longer kicks the taps, and
+* the valleys settle into their high-supply pattern within about 0.3 us of the
+* step's start (0.33 us at slow_cold). The high window starts there.
 VDDA vdda 0 PWL(0 1.08 0.6u 1.08 0.7u 1.32)
 VDDB vdd 0 PWL(0 1.08 0.6u 1.08 0.7u 1.32)
 XDUT vdda vdda vdda vdda 0 clk vref en test ctrlclk decide sel0 sel1 sel2 sel3 vout chargepump

@@ -87,7 +87,7 @@ XL15 VREF VSS T15 T0 TAP MIRROR A3 B3 tap_leaf
 * About a fifth of it comes from VOUT, as the taps' share of VOUT, so in
 * regulation the dummy follows VOUT on its own and draws nothing from the
 * mirror tap. In test mode VOUT is held, and both capacitors load the mirror
-* tap alike.
+* tap alike. layout/tap_selector.tcl reads these two lines, so keep their form.
 XDB MIRROR VSS cap_cmim w=10.5u l=10.5u ; with XDT, the wiring and the junctions, about TAP's load at typical
 XDT MIRROR VOUT cap_cmim w=5u l=5u ; bottom plate on VOUT, whose 30 pF hides its parasitic
 .ends tap_selector

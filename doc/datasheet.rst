@@ -30,7 +30,7 @@ Pins
    * - VREF
      - input
      - 0.600 V, source impedance up to 10 kOhm with 1 pF
-     - comparator reference
+     - comparator reference, which also holds the tap selector's n-well and off gates, whose leakage draws 0.13 nA at typical and 4.9 nA at fast_hot (an operating point of a copy of the selector testbench, extracted, run outside CI)
    * - EN
      - input
      - CMOS levels
@@ -112,7 +112,7 @@ Trim procedure
 The trim cancels the divider's ratio error and the comparator's offset together, and it is run once on the tester at 27 C and typical supply.
 
 1. Hold the load idle, set TEST high and force 3.000 V on VOUT through at most 100 Ohm.
-2. Pulse RST_N low for at least one CLK period while CLK runs at 100 MHz.
+2. Wait at least 3 us, so that the tap string settles from the comparator's first cycles, then pulse RST_N low for at least one CLK period while CLK runs at 100 MHz.
 3. Wait for DONE to rise, 64 clock cycles after RST_N rises (about 0.64 us after the forced level has settled). The controller tests one bit every 16 cycles, MSB first.
 4. Read CODE[3:0] and fuse it into TRIM[3:0].
 5. Set TEST low and EN high. The part now regulates on the tap that the search found.
@@ -149,7 +149,7 @@ Corners
 Results
 -------
 
-The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit 60aad33 on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The two missed rows of that run, the comparator's supply current and the supply current at 20 uA against the project's rows, stand in signoff/pending (see Known shortfalls). "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
+The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit 8f3825c on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The three missed rows of that run, the comparator's supply current and the supply current at 20 uA against the project's rows and the post-trim valley error at ss, 1.32 V and -40 C, stand in signoff/pending (see Known shortfalls). "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
 .. results table: begin
 
@@ -165,70 +165,70 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - Status
    * - Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load
      - at least -50, at most 50
-     - -47.931
+     - -35.796
      - mV
-     - slow_cold iload=4e-05 sample 6
+     - slow_cold iload=4e-05 sample 10
      - extracted core
      - met
    * - Pre-trim valley sigma with the untrimmed code at 40 uA
      - at most 35
-     - 17.622
+     - 10.032
      - mV
      - typical iload=4e-05, sigma of 10 samples
      - extracted core
      - met
    * - Peak-to-peak output ripple at 1.32 V and 40 uA
      - at most 200
-     - 138.84
+     - 147.64
      - mV
      - slow_cold iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA
      - at most 3
-     - 1.2971
+     - 1.2471
      - us
      - slow_cold iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Valley change for a load step from 0 to 40 uA
      - at least -40, at most 40
-     - -32.556
+     - -36.437
      - mV
      - slow_cold iload=4e-05
      - extracted core
      - met
    * - Supply current with a 20 uA load
      - at most 300
-     - 152.37
+     - 152.67
      - uA
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, typical corner
      - at least 2.95, at most 3.05
-     - 2.9865
+     - 2.9824
      - V
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, every corner
      - at least 2.95, at most 3.05
-     - 2.9852
+     - 2.9812
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V
      - at least -15, at most 15
-     - 0.57
+     - 9.581
      - mV
      - typical
      - extracted core
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     - -1.074
+     - 2.817
      - mV
      - typical iload=2e-05
      - model and extracted core
@@ -277,105 +277,119 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Efficiency at 40 uA, typical corner
      - at least 45
-     - 38.179
+     - 38.662
      - %
      - typical iload=4e-05
      - extracted core
      - missed (stretch)
    * - Valley change across the supply range 1.08 to 1.32 V at 20 uA
      - at least -20, at most 20
-     - -15.878
+     - -17.252
      - mV
      - slow_cold iload=2e-05
      - extracted core
      - met (stretch)
    * - Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run
      - at least 2.95, at most 3.05
-     - 2.9699
+     - 2.9647
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Lowest valley after the supply steps from 1.08 to 1.32 V in 100 ns, minus the low-supply valley, at 20 uA
      - at least -50, at most 50
-     - -18.255
+     - -17.948
      - mV
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Last minus first valley of the no-load window before the load step
      - at least -5, at most 5
-     - -4.827
+     - -1.613
      - mV
      - slow_cold iload=4e-05
      - extracted core
      - met
+   * - Flip level of the code that the search found, held with settled taps on a slow ramp of the forced output, minus 3.000 V, every sample
+     - at least 0, at most 15
+     - 13.275
+     - mV
+     - typical iload=4e-05 sample 4
+     - extracted core
+     - met
+   * - Post-trim valley error at ss, 1.32 V and -40 C, each sample trimmed at typical and 27 C, at 40 uA and at no load
+     - at least -50, at most 50
+     - -56.887
+     - mV
+     - slow_cold iload=4e-05 sample 10
+     - extracted core
+     - missed
    * - Load sink current minus its setting, the regulation testbench at 20 uA
      - at least -2, at most 2
-     - 0.0432
+     - 0.0426
      - %
      - fast_hot iload=2e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA
      - at least -2, at most 2
-     - 0.021875
+     - 0.019475
      - %
      - fast_hot iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA
      - at least -2, at most 2
-     - 0.02215
+     - 0.021225
      - %
      - fast_hot iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Load sink current minus its setting, the load_step testbench's loaded window at 40 uA
      - at least -2, at most 2
-     - 0.017775
+     - 0.017875
      - %
      - fast_hot iload=4e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the supply testbench at 20 uA
      - at least -2, at most 2
-     - 0.0294
+     - 0.0292
      - %
      - typical iload=2e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the efficiency testbench at 40 uA
      - at least -2, at most 2
-     - 0.01685
+     - 0.014875
      - %
      - typical iload=4e-05
      - extracted core
      - met
    * - Comparator strap current in the efficiency testbench at 40 uA, extracted core
      - at most 15
-     - 24.821
+     - 24.669
      - uA
      - typical iload=4e-05
      - extracted core
      - missed
    * - Supply current with a 20 uA load, within the power budget of the efficiency row
      - at most 150
-     - 152.37
+     - 152.67
      - uA
      - typical iload=2e-05
      - extracted core
      - missed
    * - Load sink current minus its setting, the line testbench's low-supply window at 20 uA
      - at least -2, at most 2
-     - 0.0361
+     - 0.0417
      - %
      - fast_hot iload=2e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample
      - at least -2, at most 2
-     - -0.3824
+     - -0.3851
      - %
      - typical iload=4e-05 sample 3
      - extracted core
@@ -494,7 +508,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Selector resistance from the selected tap to TAP, worst code
      - at most 5
-     - 3.1156
+     - 2.9353
      - kOhm
      - slow_cold
      - extracted block
@@ -508,14 +522,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Lag of the tap behind a 1.64 mV/ns output ramp, worst code
      - at least -1, at most 1
-     - 0.4897
+     - -0.6447
      - ns
      - fast_hot
      - extracted block
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone
      - at most 3
-     - 1.6569
+     - 1.899
      - mV
      - typical, sigma of 10 samples
      - extracted block
@@ -543,14 +557,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold
      - at most 3
-     - 1.6617
+     - 1.8995
      - mV
      - slow_cold, sigma of 10 samples
      - extracted block
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot
      - at most 3
-     - 1.535
+     - 1.8927
      - mV
      - fast_hot, sigma of 10 samples
      - extracted block
@@ -564,9 +578,9 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Code-8 threshold at the output of each mismatch sample, from divider mismatch alone
      - at least 2976, at most 3024
-     - 3004.5
+     - 3003.5
      - mV
-     - fast_hot sample 6
+     - fast_hot sample 7
      - extracted block
      - met
    * - Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero
@@ -599,7 +613,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire
      - at least 27, at most 35
-     - 34.137
+     - 34.165
      - pF
      - slow_cold iload=2e-05
      - model and extracted core
@@ -620,119 +634,119 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model divider current at 3.0 V, through the selector at code 0
      - at least 3, at most 5
-     - 4.4475
+     - 4.4473
      - uA
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 0, the output level at which tap 0 equals VREF
      - at least 2.869, at most 2.899
-     - 2.8877
+     - 2.8874
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 1, the output level at which tap 1 equals VREF
      - at least 2.8835, at most 2.9135
-     - 2.902
+     - 2.9015
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 2, the output level at which tap 2 equals VREF
      - at least 2.898, at most 2.928
-     - 2.9164
+     - 2.9156
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 3, the output level at which tap 3 equals VREF
      - at least 2.9125, at most 2.9425
-     - 2.9308
+     - 2.9298
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 4, the output level at which tap 4 equals VREF
      - at least 2.927, at most 2.957
-     - 2.9451
+     - 2.9439
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 5, the output level at which tap 5 equals VREF
      - at least 2.9415, at most 2.9715
-     - 2.9595
+     - 2.9581
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 6, the output level at which tap 6 equals VREF
      - at least 2.956, at most 2.986
-     - 2.9739
+     - 2.9722
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 7, the output level at which tap 7 equals VREF
      - at least 2.9705, at most 3.0005
-     - 2.9883
+     - 2.9864
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 8, the output level at which tap 8 equals VREF
      - at least 2.985, at most 3.015
-     - 3.0027
+     - 3.0006
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 9, the output level at which tap 9 equals VREF
      - at least 2.9992, at most 3.0292
-     - 3.0168
+     - 3.0145
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 10, the output level at which tap 10 equals VREF
      - at least 3.0134, at most 3.0434
-     - 3.031
+     - 3.0286
      - V
-     - fast_hot iload=2e-05
+     - slow_cold iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 11, the output level at which tap 11 equals VREF
      - at least 3.0276, at most 3.0576
-     - 3.0451
+     - 3.0428
      - V
-     - fast_hot iload=2e-05
+     - slow_cold iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 12, the output level at which tap 12 equals VREF
      - at least 3.0418, at most 3.0718
-     - 3.0593
+     - 3.0565
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 13, the output level at which tap 13 equals VREF
      - at least 3.056, at most 3.086
-     - 3.0735
+     - 3.0705
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 14, the output level at which tap 14 equals VREF
      - at least 3.0702, at most 3.1002
-     - 3.0877
+     - 3.0846
      - V
      - fast_hot iload=2e-05
      - model and extracted core
      - met
    * - Model threshold of code 15, the output level at which tap 15 equals VREF
      - at least 3.0844, at most 3.1144
-     - 3.102
+     - 3.0988
      - V
      - fast_hot iload=2e-05
      - model and extracted core
@@ -746,7 +760,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise
      - at most 200
-     - 94.772
+     - 95.229
      - uV
      - typical
      - extracted block
@@ -757,7 +771,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
 Pre-trim and post-trim figures
 ------------------------------
 
-The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit 60aad33 on the extracted core, which draws the same mismatch in the search and in the check.
+The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit 8f3825c on the extracted core, which draws the same mismatch in the search, the flip run and the checks.
 
 .. list-table::
    :header-rows: 1
@@ -766,22 +780,28 @@ The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated se
      - Value
      - Source
    * - Pre-trim valley sigma at 40 uA, typical
-     - 17.6 mV (limit 35 mV)
+     - 10.0 mV (limit 35 mV)
      - trim bench, 10 samples, extracted core
    * - Pre-trim valley range at 40 uA, typical
-     - 2953.4 to 3010.1 mV
+     - 2963.6 to 2996.5 mV
      - trim bench, 10 samples, extracted core
    * - Post-trim valley error, worst single valley of a window
-     - -47.9 to +9.6 mV (limit +-50 mV)
+     - -35.8 to +19.0 mV (limit +-50 mV)
      - trim bench, 10 samples at each of three corners, no load and 40 uA, extracted core
+   * - Post-trim valley error at ss, 1.32 V and -40 C
+     - -56.9 to +16.2 mV (limit +-50 mV, missed by sample 10)
+     - trim bench at slow_cold with its check at 1.32 V, 10 samples, no load and 40 uA, extracted core
+   * - Threshold of the found code with settled taps minus 3.000 V
+     - +3.3 to +13.3 mV (limit 0 to +15 mV)
+     - trim bench's flip run, typical, 10 samples, extracted core
    * - Untrimmed valley at 20 uA
-     - 2.985 to 2.989 V
+     - 2.981 to 2.982 V
      - regulation bench, three corners, nominal devices, extracted core
-   * - Flip level of the found code minus 3.000 V
-     - +0.6 mV (limit +-15 mV)
+   * - Flip level of the found code minus 3.000 V, ramp after the search in d_cosim
+     - +9.6 mV (limit +-15 mV)
      - cosim bench, typical, nominal devices, extracted core
 
-The search returns the smallest code whose threshold is at or above 3.000 V, and the code step is 14.2 to 14.6 mV, so the trimmed threshold lies 0 to 14.6 mV above 3.000 V. The valley then sits below the threshold by the loop latency, more at 40 uA than at no load.
+The search returns the smallest code whose threshold is at or above 3.000 V, and the code step is 14.2 to 14.6 mV, so the trimmed threshold lies 0 to 14.6 mV above 3.000 V. The trim bench checks this for each sample: its flip run holds the found code with settled taps and ramps the forced output down through the threshold, which it finds to 0.5 mV. The valley then sits below the threshold by the loop latency, more at 40 uA than at no load. Each code change of the search moves TAP to another tap, and the string must charge TAP's load by the step. A mirror switch in each leaf moves a dummy load of the same size the other way on the mirror tap, so the tap string keeps its charge and every bit is decided on taps within about 0.3 mV of their settled level at the output (see the failure note on the trim search in doc/failures).
 
 The trim check runs loaded first, from 0.15 to 0.45 us, and its no-load figure is the first valley at or after 0.48 us, after which the run halts. The tap string is still relaxing from the start of the run in the loaded window, with a time constant of about 0.5 us, so the loaded valleys there read up to 8 mV lower than after 2 us (typical, nominal devices, a 2 us scratch run of the check deck). The loaded post-trim figures are therefore conservative by up to that amount.
 
@@ -843,7 +863,7 @@ The model trim (``make model-trim``, sweeps/model_trim.rst) draws a Gaussian noi
 Supply current and efficiency
 -----------------------------
 
-The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency testbench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 60aad33 at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us, with the cascoded load sink drawing 40.007 uA.
+The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency testbench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 8f3825c at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us, with the cascoded load sink drawing 40.006 uA.
 
 .. list-table::
    :header-rows: 1
@@ -853,19 +873,19 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - Limit
      - Source
    * - Efficiency at 40 uA (stretch)
-     - 38.2 %
+     - 38.7 %
      - at least 45 %, missed
      - efficiency testbench
    * - Valley change from 1.08 to 1.32 V at 20 uA (stretch)
-     - -15.9 mV at slow_cold, -6.6 mV at typical, -6.0 mV at fast_hot
+     - -17.3 mV at slow_cold, -1.8 mV at typical, -4.7 mV at fast_hot
      - within +-20 mV, met
      - line testbench
    * - Supply current at 20 uA
-     - 152.4 uA
+     - 152.7 uA
      - at most 300 uA, met; at most 150 uA (supply_current_budget), missed
      - supply testbench
    * - Comparator strap at 40 uA
-     - 24.8 uA
+     - 24.7 uA
      - at most 15 uA (comparator_supply), missed
      - efficiency testbench
 
@@ -876,22 +896,22 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - Supply current
      - Budget for 45 %
    * - pump
-     - 47.3 uA, 3.2 uA above load and divider
+     - 47.4 uA, 3.3 uA above load and divider
      - 6 uA above load and divider
    * - skip_driver (CK1 and CK2 drivers, skip latch)
-     - 188.8 uA, 56.6 uA above 3 x (load + divider)
+     - 185.9 uA, 53.8 uA above 3 x (load + divider)
      - 23 uA above 3 x (load + divider)
    * - comparator
-     - 24.8 uA
+     - 24.7 uA
      - 15 uA
    * - rest (divider, selector, buffers)
      - 1.2 uA
      - 1.2 uA
    * - whole macro
-     - 262.1 uA
+     - 259.2 uA
      - 222 uA
    * - divider (from a copy of the extracted divider held at VOUT)
-     - 4.06 uA
+     - 4.03 uA
      -
 
 The efficiency counts the power that VOUT delivers into the load sink. The skip_driver's share holds the charge that CK1 and CK2 push into the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics, the CTM gate charge and the driver's own gate and junction charge. Its excess over three times the load and divider current grows with the number of pump cycles. About 21 uA of it is the driver's own chains, which cannot narrow while the pump's output resistance at slow_cold depends on their edges, and most of the rest is the pump's CTM gate charge and bottom plates. The comparator's current goes mostly into its first-stage outputs DP and DN and their drawn wiring. The failure notes on the efficiency budget and on the comparator's supply current give the attempts.
@@ -925,9 +945,9 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
      - 12.81 kOhm
      - 13.61 kOhm
    * - C_total
-     - 31.08 pF
-     - 34.14 pF
-     - 28.02 pF
+     - 31.11 pF
+     - 34.17 pF
+     - 28.05 pF
    * - comparator offset, nominal devices
      - 0.80 mV
      - -0.11 mV
@@ -943,11 +963,11 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
    * - threshold of code 0, 8 and 15
      - 2.8839, 3.0002, 3.0996 V
      - 2.8841, 3.0002, 3.0995 V
-     - 2.8877, 3.0027, 3.1020 V
+     - 2.8874, 3.0006, 3.0988 V
 
-The figures come from the model bench of the CI run of commit 60aad33 (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 1.07 mV below that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). With the earlier load sink of the testbench it lay 3.87 mV above (CI run of commit c14ef5b).
+The figures come from the model bench of the CI run of commit 8f3825c (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 2.82 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). In the CI run of commit 60aad33, before the selector's leaves moved to VREF, it lay 1.07 mV below, and with the earlier load sink of the testbench 3.87 mV above (CI run of commit c14ef5b).
 
-The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit 60aad33. Each instance draws its offset and threshold at typical from those samples (sigma 3.62 mV at the comparator's input, 1.66 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
+The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit 8f3825c. Each instance draws its offset and threshold at typical from those samples (sigma 3.62 mV at the comparator's input, 1.90 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
 
 .. list-table::
    :header-rows: 1
@@ -961,39 +981,39 @@ The model's trim of 500 instances (`make model-trim`, generated report sweeps/mo
      - no load
      - +5.7 mV
      - 4.4 mV
-     - -2.2 to +13.4 mV
+     - -2.2 to +13.6 mV
    * - typical
      - 40 uA
-     - -12.2 mV
-     - 8.2 mV
+     - -12.3 mV
+     - 8.1 mV
      - -21.6 to +4.3 mV
    * - slow_cold
      - no load
-     - +11.4 mV
+     - +11.5 mV
      - 6.8 mV
-     - -10.2 to +28.7 mV
+     - -10.4 to +28.7 mV
    * - slow_cold
      - 40 uA
      - -1.2 mV
      - 9.5 mV
-     - -27.8 to +22.3 mV
+     - -28.1 to +22.3 mV
    * - fast_hot
      - no load
-     - +6.9 mV
+     - +4.6 mV
      - 6.7 mV
-     - -12.5 to +26.3 mV
+     - -13.9 to +23.9 mV
    * - fast_hot
      - 40 uA
-     - -13.5 mV
-     - 10.2 mV
-     - -33.7 to +19.5 mV
+     - -16.8 mV
+     - 8.3 mV
+     - -35.9 to +17.4 mV
 
-No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). The model's errors do not show the shift of about 20 mV toward lower valleys that the trim testbench on the transistors shows (down to -47.9 mV, see Known shortfalls), because the model's comparator has the same offset in test mode and in normal mode. A second search of every instance with a Gaussian decision noise of 433 uV at the comparator's input (the two noise rows at typical) found another code in 61 of the 500 instances, 26 one code lower and 35 one code higher, and with the noisy code no instance lies outside +-50 mV either (sweeps/model_trim.rst).
+No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). The model decides every bit of the search on settled taps, and the transistors' search now does too, within about 0.3 mV at the output, so both find the smallest code whose threshold is at or above 3.000 V. The trim testbench on the transistors gives -35.8 to +19.0 mV at the three corners over its ten samples. A second search of every instance with a Gaussian decision noise of 433 uV at the comparator's input (the two noise rows at typical) found another code in 61 of the 500 instances, 27 one code lower and 34 one code higher, and with the noisy code no instance lies outside +-50 mV either (sweeps/model_trim.rst).
 
 Controller
 ----------
 
-trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit 60aad33 it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
+trim_controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. A self-checking testbench runs it around the model in test mode and judges every search against thresholds that it sets itself, never against the controller's own output. It covers each code from 0 to 15 as the answer, code 0 with its threshold just above 3.000 V, saturation at 15 when every threshold lies below, a second and a third search after new RST_N pulses, TEST falling mid-search, and a decision that changes on the sampling cycle. In the CI run of commit 8f3825c it ran 25 cases with 0 failed checks, and the Icarus reset test found 0 outputs unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -1018,29 +1038,30 @@ The slack figures come from the routed database of the same CI run, with wires e
 Known shortfalls
 ----------------
 
-- The efficiency at 40 uA is 38.2 % against the 45 % stretch row, the comparator draws 24.8 uA against its share of 15 uA, and the supply current at 20 uA is 152.4 uA against the project's row of 150 uA (see Supply current and efficiency). The last two stand in signoff/pending.
+- The efficiency at 40 uA is 38.7 % against the 45 % stretch row, the comparator draws 24.7 uA against its share of 15 uA, and the supply current at 20 uA is 152.7 uA against the project's row of 150 uA (see Supply current and efficiency). The last two stand in signoff/pending.
+- At ss, 1.32 V and -40 C, a crossing of the specification's ranges, sample 10 lies at -56.9 mV after trim at 40 uA with the right code (row post_trim_high_supply_cold, +-50 mV), and the other nine at -49.9 mV or above. From 1.08 to 1.32 V at ss and -40 C the loaded valleys of every sample fall by 12 to 21 mV. The row stands in signoff/pending.
 - At four crossings of the specification's ranges the pump's open-circuit output is 3.843 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.75 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic (``signoff sim sweeps/crossings.toml pump``). These stand in signoff/pending. Six resized pumps met both and were withdrawn for the closed loop (see the note on the crossings in doc/failures). sweeps/crossings.rst still holds the last whole sweep, made with the earlier output stage and selector.
-- Several rows are met with little margin in the CI run of commit 60aad33: the post-trim valley error at -47.9 mV (slow_cold, sample 6, row +-50 mV), the no-load drift at -4.83 mV (slow_cold, row +-5 mV), the comparator's resolution at 2.49 ns (slow_cold, row 2.5 ns), its offset sigma at 3.79 mV (fast_hot, row 4 mV) and the pump's open-circuit output at 3.903 V (slow_cold, row 3.9 V).
-- Against the CI run of commit 2f3c523, the trimmed valleys of the ten samples moved about 20 mV lower at every corner (post-trim -47.9 to +9.6 mV against -37.0 to +11.6 mV), and the trim search now picks a code about two steps lower than the untrimmed valley asks for in several samples, while the nominal flip error fell from 12.6 to 0.6 mV. The cause has not been isolated. The comparator's sampling switches now close during precharge, which doubled the kick on TAP (9 mV at typical in its own testbench), and that kick is the first thing to check on the search and check waveforms of one sample.
+- Several rows are met with little margin in the CI run of commit 8f3825c: the load step at -36.4 mV (slow_cold, row +-40 mV), the comparator's resolution at 2.49 ns (slow_cold, row 2.5 ns), its offset sigma at 3.79 mV (fast_hot, row 4 mV) and the pump's open-circuit output at 3.903 V (slow_cold, row 3.9 V).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.
 
 Plots
 -----
 
-Every plot below comes from the waveforms and values of the CI run of commit 60aad33 on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
+Every plot below comes from the waveforms and values of the CI run of commit 8f3825c on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
 
 .. image:: plots/regulation_corners.png
 .. image:: plots/settle_slow_cold.png
 .. image:: plots/load_step_fast_hot.png
 .. image:: plots/trim_check_typical.png
 .. image:: plots/trim_search_typical.png
+.. image:: plots/trim_flip_samples.png
 .. image:: plots/post_trim_samples.png
 .. image:: plots/model_trim.png
 
 Layout
 ------
 
-The comparator, the divider and the tap selector are drawn by the Magic scripts in layout/, and each passes DRC and LVS in its own configuration. The pictures come from `make layout-plots`. The comparator is drawn in three mirrored rows (input stage, PMOS, latch NMOS) with a common-centroid input pair and its clock inverters and latch tail on the axis, the divider as one interleaved array of 1 um rppd units, and the selector as one row of leaves in an n-well on T0 beside the tap lines, with the NMOS pairs of its transmission gates in a row of their own below it.
+The comparator, the divider and the tap selector are drawn by the Magic scripts in layout/, and each passes DRC and LVS in its own configuration. The pictures come from `make layout-plots`. The comparator is drawn in three mirrored rows (input stage, PMOS, latch NMOS) with a common-centroid input pair and its clock inverters and latch tail on the axis, the divider as one interleaved array of 1 um rppd units, and the selector as one row of leaves in an n-well on VREF beside the tap lines, with a row of mirror switches above them, the NMOS pairs of its transmission gates in a row of their own below them, and the two capacitors of its dummy load at the right end.
 
 .. image:: plots/layout_comparator.png
 .. image:: plots/layout_divider.png

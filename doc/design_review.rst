@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases 19 to 23 come from the third review, which covered the margins and power, the CI budget, the drawn power path, the macro cell and the erase variant, cases 24 and 25 are faults of the testbenches themselves, and cases 26 and 27 are faults of the circuits that the closed-loop testbenches showed. Where a fix belongs to work that is not built yet, the last column names the run that will cover it. Cases whose cover is still missed stand on the pending list in signoff/pending.
+The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases 19 to 23 come from the third review, which covered the margins and power, the CI budget, the drawn power path, the macro cell and the erase variant, cases 24 and 25 are faults of the testbenches themselves, and cases 26 to 28 are faults of the circuits that the closed-loop and trim testbenches showed. Where a fix belongs to work that is not built yet, the last column names the run that will cover it. Cases whose cover is still missed stand on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -160,5 +160,10 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
    * - 27
      - A supply step of 240 mV in 100 ns kicked the taps through the selector, whose pass PMOS wells, decode supply and off gates sat on VDD (about 24 mV at TAP at typical: 49 % through the decode supply and off gates, 35 % through the wells, 14 % through VDD wiring beside the tap lines). The pump stopped for about 150 ns, the valley dipped 112 to 128 mV, and the tap string recovered with about 0.6 us, so the line testbench's high window had to start 2.2 us after the step.
      - major
-     - The selector's leaves, their n-well and their rings run from T0, which the divider holds, so an off pass PMOS gate rests on its own source's level. Each leaf keeps a transmission gate with an NMOS pair gated by the predecode lines, which sit at VSS in most off leaves. The divider's top capacitors are fed through short rppd. The line testbench ends at 1.4 us.
+     - The selector's leaves, their n-well and their rings run from VREF, a quiet node, so an off pass PMOS gate rests within 25 mV of its own source's level. Each leaf keeps a transmission gate with an NMOS pair gated by the predecode lines, which sit at VSS in most off leaves. The divider's top capacitors are fed through short rppd. The line testbench ends at 1.4 us.
      - row line_step_dip (line testbench, within +-50 mV at the three corners) and the specification's line rows
+   * - 28
+     - Code changes drew gate charge from T0 and charged TAP's load from the tap string, so the search stopped one or two codes low.
+     - major
+     - Leaves run from VREF, and a mirror dummy swings the other way.
+     - rows trim_settled_flip, post_trim_high_supply_cold

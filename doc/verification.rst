@@ -14,15 +14,19 @@ The pump testbench uses the same mirror behind a 0 V source of its own. Its held
 
 The first-burst testbench (benches/pump_idle.sp) holds VOUT at 3.0 V through 100 Ohm for 2 us with EN low and then releases it onto the load capacitor alone as EN rises. The clock starts 50 ns before EN, so the pump leaves the supply ramp with N2 and N3 sharing their charge, the state after a long idle, and the idle costs few time points (about 7 s of CPU time a corner). It prints first_burst_fall_mv, the output at the release minus its lowest level over the next ten cycles, for the row pump_first_burst at the three corners, and the largest voltage across any two terminals of a pump device for the row pump_idle_stress. The whole pump testbench no longer holds this run, so it is not run at typical for this row.
 
-The line testbench steps both supplies from 1.08 to 1.32 V in 100 ns at 0.6 us and ends at 1.4 us. It prints step_dip_mv, the lowest valley from the low window to the end of the run minus the mean low-supply valley (row line_step_dip, within +-50 mV), and high_settle_us, the time after the step from which every valley stays within 2 mV of the high window's range. The high window runs from 0.9 to 1.4 us. Before the selector's leaves moved to T0 the step kicked the taps, the valley dipped 112 to 128 mV and recovered with about 0.6 us, and the run lasted 3.4 us with its high window from 2.9 us (failure note "Supply step kicked the taps through the selector").
+The line testbench steps both supplies from 1.08 to 1.32 V in 100 ns at 0.6 us and ends at 1.4 us. It prints step_dip_mv, the lowest valley from the low window to the end of the run minus the mean low-supply valley (row line_step_dip, within +-50 mV), and high_settle_us, the time after the step from which every valley stays within 2 mV of the high window's range. The high window runs from 0.9 to 1.4 us. Before the selector's leaves moved off VDD the step kicked the taps, the valley dipped 112 to 128 mV and recovered with about 0.6 us, and the run lasted 3.4 us with its high window from 2.9 us (failure note "Supply step kicked the taps through the selector").
 
 The efficiency testbench feeds the pump, the driver, the comparator and the rest of the macro from four sources and prints each current. It also prints divider_ua, read from a second copy of the extracted divider that a unity-gain source holds at v(vout), because the divider has no pin of its own inside the macro. From these it prints driver_excess_ua, the driver's current minus three times the sink's and the divider's, and pump_excess_ua, the pump strap's current minus the sink's and the divider's, which the power budget of the architecture splits (the datasheet, section Supply current and efficiency, gives the figures).
 
 The earlier sink was a plain mirror of two 20/1 um sg13_hv NMOS. Its reference side sat near 0.6 V and its output at 3.0 V, so channel-length modulation made it draw 46.9 uA at 3.0 V when set to 40 uA (efficiency testbench, CI run of commit c14ef5b, typical) and 24.5 uA when set to 20 uA (operating point of the sink alone at typical). Every 40 uA row of the CI runs of commits c14ef5b and 4e3684f therefore ran with about 17 % more load than its setting.
 
-The trim testbench (scripts/trim_bench.py, bench trim) runs one deck template twice for each sample. The search runs in test mode with the typical header (the corner's header with its tt, typ and mismatch sections, 27 C and 1.2 V) and finds the code. The check then runs in normal mode with the corner's header and that code. Both runs hold the same devices in the same order, pump included, so the seed draws the same mismatch in both. Every corner's run simulates its own search at typical, and no testbench reads the results of another run. Each run's search log records the search of that run. An earlier version simulated the search once for each sample and gave it to the other two corners through a search cache. The cache and its tests have been removed.
+The trim testbench (scripts/trim_bench.py, bench trim) runs one deck template for each run of a sample. The search runs in test mode with the typical header (the corner's header with its tt, typ and mismatch sections, 27 C and 1.2 V) and finds the code. The check then runs in normal mode with the corner's header and that code. All runs hold the same devices in the same order, pump included, so the seed draws the same mismatch in all of them. Every corner's run simulates its own search at typical, and no testbench reads the results of another run. Each run's search log records the search of that run. An earlier version simulated the search once for each sample and gave it to the other two corners through a search cache. The cache and its tests have been removed.
 
 The check runs loaded first and then without load, and it prints post_error_mv for each window (see the datasheet, section Pre-trim and post-trim figures). The load is released at 0.45 us, and the no-load figure is the first valley at or after 0.48 us. The check halts at the first CK1 pulse after 0.5 us (an ngspice breakpoint) and runs on for 60 ns so that the burst closes that valley, which ends most checks between 0.6 and 0.75 us in place of the 1.0 us end time. Should the halt come inside a burst that began under load, so that no valley lies after 0.48 us, the testbench says so in its log and runs the check again to 1.0 us. The search releases RST_N at 20 ns and stops at 0.68 us, 30 ns after DONE rises. A search, check or untrimmed run that stops with the time step too small is run once more at reltol=1e-4 and the log says so (see the failure note "Time step stall in a comparator decision of the trim check"). Any other ngspice failure stops the testbench. At typical the testbench also runs the untrimmed code with 40 uA throughout and prints pre_valley_mv, the mean valley from 0.15 to 0.65 us, which spans one 0.5 us pattern of its valleys.
+
+At typical a flip run follows the search. It holds SEL at the found code from the operating point on, through the same kit buffers, which fixed levels drive in place of the controller (benches/include/fixed_code.sp). The tester stays 20 mV above 3.000 V until 0.4 us and then ramps down, at 0.1 mV/ns to 5 mV below 3.000 V and at 0.3 mV/ns to 40 mV below it. The testbench reads DECIDE at each falling edge of the comparator's clock and prints settled_flip_mv, the output halfway between its samples at the last low and the first high decision, minus 3.000 V. The row trim_settled_flip holds every sample within 0 and 15 mV, the trim statement of the datasheet. The samples lie 1 mV apart down to 5 mV below 3.000 V, so the figure is known to 0.5 mV there. The comparator's first cycles move the tap string, which settles with about 0.6 us and moves the thresholds by up to about 1.9 mV at the output, in the search and in the flip run alike. The ramp therefore waits until 0.4 us, so a flip between 0 and 15 mV falls at 0.45 to 0.6 us, beside the search's last decisions at 0.5 and 0.65 us. A search that started on a settled string would need about 2 us more in every run, which the CI budget does not hold.
+
+At slow_cold the testbench checks the fused code a second time with the supply at 1.32 V (option --second-supply slow_cold=1.32 of the bench's command), which gives ss, 1.32 V and -40 C, and prints post_error_supply_mv for the row post_trim_high_supply_cold. The slow devices there take four or five pump cycles in each burst, so that check keeps the load until 0.6 us, reads its loaded valleys from 0.15 to 0.6 us and its no-load valley from 0.63 us, and halts at the first CK1 pulse after 0.65 us, or stops at 2 us.
 
 The two noise testbenches, benches/comparator_noise.sp and benches/tap_noise.sp, run .noise around the operating point of the phase that decides, on ngspice's Sparse solver because KLU returns no noise vectors. Each prints its estimate at typical and slow_cold for the rows comparator_noise and tap_noise, and the datasheet (section Noise of the trim decision) describes how the spectra are weighted. The tap testbench first checks that a lone rppd resistor makes 4kTR and stops when it does not.
 
@@ -54,17 +58,17 @@ At typical the bench also runs benches/regulation.sp (untrimmed code, 20 uA, sta
 
    signoff sim signoff/chargepump.toml model --corner typical --samples 0 -j 1
 
-The datasheet's table holds the figures of the model bench in the CI run of commit 60aad33, on the present comparator, selector, driver and pump. Earlier runs of the bench, on the earlier blocks, gave the figures that the datasheet of those runs holds.
+The datasheet's table holds the figures of the model bench in the CI run of commit 8f3825c, on the present comparator, selector, driver and pump. Earlier runs of the bench, on the earlier blocks, gave the figures that the datasheet of those runs holds.
 
-V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.903 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.62 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit 60aad33.
+V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.903 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.62 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit 8f3825c.
 
-In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher, and with the cascoded sink in the CI run of commit 2f3c523 it was 1.31 mV higher, and in the CI run of commit 60aad33, with the present blocks, 1.07 mV lower (row model_agreement, model and extracted core).
+In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher, and with the cascoded sink in the CI run of commit 2f3c523 it was 1.31 mV higher, and in the CI run of commit 60aad33 1.07 mV lower. In the CI run of commit 8f3825c, with the selector's leaves on VREF and its mirror dummy, it was 2.82 mV higher (row model_agreement, model and extracted core).
 
 The single runs took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of ``signoff sim``). Of the typical run, the regulation deck took 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the run folder).
 
 The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, which is the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, and benches/divider_ratio.sp, which takes the ratios from an operating point. A comparator sample takes about 20 s of CPU time, against 36 s for the whole comparator testbench, and a divider sample about 1 s. The rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner.
 
-The sigma rows of the README's results table come from the CI run of commit 60aad33. The comparator's sigma rose from 2.73 to 3.62 mV at typical with the double-tail latch in its compact layout, and the divider's code-8 sigma fell from 2.04 to 1.66 mV at the output with the selector on T0. The same sample number draws the same mismatch at every corner, and a change of the devices or of their order draws other mismatch for every sample, so the samples of this run are not those of earlier runs.
+The sigma rows of the README's results table come from the CI run of commit 8f3825c. The comparator's sigma rose from 2.73 to 3.62 mV at typical with the double-tail latch in its compact layout, and the divider's code-8 sigma was 2.04 mV at the output before the selector moved to T0, 1.66 mV after it and 1.90 mV with the selector on VREF and its mirror switches, each on another draw. The same sample number draws the same mismatch at every corner, and a change of the devices or of their order draws other mismatch for every sample, so the samples of this run are not those of earlier runs.
 
 Controller testbench and reset test
 -----------------------------------
@@ -191,7 +195,9 @@ The whole bench took 52 to 69 s of wall time and 63 to 83 s of CPU time (user an
 Simulation cost
 ---------------
 
-The CI run of commit 2f76093 (``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 29 minutes 15 seconds of wall time and 163.7 CPU minutes (9,761 s of user time and 62 s of system time). The CI run of commit 60aad33, with the same testbenches and circuits and the same table, took 165.1 CPU minutes and 37 minutes 14 seconds while two other simulations ran on the machine. Against the CI run of commit 2f3c523 the line testbench fell from 18.4 to 7.5 minutes (its run ends at 1.4 us in place of 3.4 us), while the closed-loop testbenches gained only 2 to 5 % from 74 fewer MOS in the macro (selector 184 to 152 and comparator 56 to 32 extracted, skip_driver 86 to 60 with its kit cells, pump 13 to 21), and the trim testbench stayed at 89 minutes of spans. The pump's latch output stage switches in every cycle and adds time points to every transient, which takes back part of the saving. ci_time stays in signoff/pending with 163.7 CPU minutes against the 150 of this content. The paragraphs below describe the earlier runs.
+The CI run of commit 8f3825c (``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 50 minutes 28 seconds of wall time and 343.1 CPU minutes (20,482 s of user time and 101 s of system time). The same script on commit ecdb057, which holds neither the trim testbench's flip run and second check nor the selector's mirror dummy, took 267.9 CPU minutes and 45 minutes 43 seconds on the same machine on the same day. That commit was recorded at 164.6 CPU minutes earlier, so the machine ran about 1.6 times slower on that day, and the figures of the paragraphs below compare only within one day. In the run of commit 8f3825c the trim testbench's ten flip runs took 24.8 minutes of spans (149 s each) and its ten checks at 1.32 V 35.2 (211 s each), while its searches took 116 s, its checks 144 s and its untrimmed runs 109 s each, against 94, 116 and 95 s in the run of commit ecdb057. The rest of the macro's testbenches moved within the spread of the spans. A regulation testbench at typical run alone took 180 s of CPU time on commit ecdb057 and 188 s on the present circuits, which extract 16 more MOS in the selector. ci_time stays in signoff/pending. The paragraphs below describe the earlier runs.
+
+The CI run of commit 2f76093 (``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 29 minutes 15 seconds of wall time and 163.7 CPU minutes (9,761 s of user time and 62 s of system time). The CI run of commit 60aad33, with the same testbenches and circuits and the same table, took 165.1 CPU minutes and 37 minutes 14 seconds while two other simulations ran on the machine. Against the CI run of commit 2f3c523 the line testbench fell from 18.4 to 7.5 minutes (its run ends at 1.4 us in place of 3.4 us), while the closed-loop testbenches gained only 2 to 5 % from 74 fewer MOS in the macro (selector 184 to 152 and comparator 56 to 32 extracted, skip_driver 86 to 60 with its kit cells, pump 13 to 21), and the trim testbench stayed at 89 minutes of spans. The pump's latch output stage switches in every cycle and adds time points to every transient, which takes back part of the saving. ci_time stood in signoff/pending with 163.7 CPU minutes against the 150 of this content.
 
 The CI run of commit 2f3c523 (``.ci/run`` on a fresh clone with an empty HOME: build, tests and the four configurations, on this machine with 8 cores and nothing else running) took 29 minutes 47 seconds of wall time and 196.9 CPU minutes (11,759 s of user time and 57 s of system time, from ``/usr/bin/time -v``). It ended SIGNOFF OPEN for the macro (77 of 78 items of the specification table, the drift row at slow_cold standing in signoff/pending, and 3 of 3 faults) and SIGNOFF PASS for the three drawn blocks. A machine with 2 cores would need about 100 minutes. The README gives the CPU minutes by testbench against those of the CI run of commit c14ef5b (268 CPU minutes).
 

@@ -89,26 +89,28 @@ def search_plot(run, path):
     print(f"plot: wrote {path}")
 
 
-def post_trim_values(run):
-    """Post-trim errors by corner from the run's values.csv, two per sample."""
-    errors = {}
+def row_values(run, row, corners):
+    """Values of one row by corner from the run's values.csv, with their sample numbers."""
+    values = {}
     with open(os.path.join(run, "values.csv"), newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["row"] != "post_trim_valley_error":
+            if record["row"] != row:
                 continue
             found = re.match(r"(\w+) .*sample (\d+)$", record["where"])
             if not found:
-                raise ValueError(f"unparsed post-trim record: {record['where']}")
-            errors.setdefault(found.group(1), []).append((int(found.group(2)), float(record["value"])))
-    if sorted(errors) != ["fast_hot", "slow_cold", "typical"]:
-        raise ValueError(f"post-trim records cover {sorted(errors)}, not the three corners")
-    return errors
+                raise ValueError(f"unparsed {row} record: {record['where']}")
+            values.setdefault(found.group(1), []).append((int(found.group(2)), float(record["value"])))
+    if sorted(values) != sorted(corners):
+        raise ValueError(f"{row} records cover {sorted(values)}, not {sorted(corners)}")
+    return values
 
 
 def post_trim_plot(run, path):
-    errors = post_trim_values(run)
+    """Post-trim errors of each sample at the three corners and at ss, 1.32 V, -40 C."""
+    errors = row_values(run, "post_trim_valley_error", ["typical", "slow_cold", "fast_hot"])
+    errors["ss, 1.32 V, -40 C"] = row_values(run, "post_trim_high_supply_cold", ["slow_cold"])["slow_cold"]
     figure, axis = plt.subplots(figsize=(7, 3))
-    for offset, corner in zip((-0.2, 0.0, 0.2), ["typical", "slow_cold", "fast_hot"]):
+    for offset, corner in zip((-0.24, -0.08, 0.08, 0.24), ["typical", "slow_cold", "fast_hot", "ss, 1.32 V, -40 C"]):
         samples = [sample + offset for sample, _ in errors[corner]]
         axis.plot(samples, [value for _, value in errors[corner]], "o", markersize=3, label=corner)
     for limit in (-50, 50):
@@ -118,7 +120,26 @@ def post_trim_plot(run, path):
     axis.set_xticks(range(1, 11))
     axis.set_title("Post-trim valley error, 40 uA and no load, each sample trimmed at typical (extracted core)",
                    fontsize=9)
-    axis.legend(fontsize=7, ncol=3)
+    axis.legend(fontsize=7, ncol=4)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"plot: wrote {path}")
+
+
+def flip_plot(run, path):
+    """Flip level of each sample's found code with settled taps."""
+    flips = row_values(run, "trim_settled_flip", ["typical"])["typical"]
+    figure, axis = plt.subplots(figsize=(7, 2.6))
+    axis.plot([sample for sample, _ in flips], [value for _, value in flips], "o", markersize=4)
+    for limit in (0, 15):
+        axis.axhline(limit, color="tab:red", linewidth=0.8)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("flip level - 3.000 V (mV)")
+    axis.set_xticks(range(1, 11))
+    axis.set_ylim(-5, 20)
+    axis.set_title("Threshold of the found code with settled taps, typical (extracted core)", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -150,6 +171,7 @@ def main():
     regulation_plot(args.run, os.path.join(args.out, "regulation_corners.png"))
     search_plot(args.run, os.path.join(args.out, "trim_search_typical.png"))
     post_trim_plot(args.run, os.path.join(args.out, "post_trim_samples.png"))
+    flip_plot(args.run, os.path.join(args.out, "trim_flip_samples.png"))
     return 0
 
 

@@ -116,60 +116,45 @@ class TypicalHeader(unittest.TestCase):
             with self.assertRaises(trim_bench.valley.WaveformError):
                 trim_bench.settled_flip(directory)
 
-    def test_flip_deck_holds_the_fused_code(self):
-        print("flip deck holds SEL at the code XOR 1000 with the fixed-code controller")
+    def deck(self, name, values, code):
         with tempfile.TemporaryDirectory() as directory:
             netlist = os.path.join(directory, "netlist.spice")
             with open(netlist, "w") as handle:
                 handle.write("* netlist\n")
             with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
-                path = trim_bench.write_deck(directory, "flip", "* header", trim_bench.FLIP, 3)
+                path = trim_bench.write_deck(directory, name, "* header", values, code)
             with open(path) as handle:
-                deck = handle.read()
+                return handle.read()
+
+    def test_flip_deck_holds_the_fused_code(self):
+        print("flip deck holds SEL at the code XOR 1000 with the fixed-code controller")
+        deck = self.deck("flip", trim_bench.FLIP, 3)
         for line in (".param selbit0=1", ".param selbit1=1", ".param selbit2=0", ".param selbit3=1",
                      "VSEL0 asel0 VSS {selbit0*vdd}", "v(decide) v(xdut.cmpclk)", "tran 0.1n 0.77u"):
             self.assertIn(line, deck)
         self.assertNotIn("d_cosim", deck)
 
-    def check_deck(self, name, values):
-        with tempfile.TemporaryDirectory() as directory:
-            netlist = os.path.join(directory, "netlist.spice")
-            with open(netlist, "w") as handle:
-                handle.write("* netlist\n")
-            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
-                path = trim_bench.write_deck(directory, name, "* header", values, 5)
-            with open(path) as handle:
-                return handle.read()
-
     def test_check_deck_windows(self):
         print("check deck reads the sink in its loaded window and halts after 0.5 us")
-        deck = self.check_deck("check", trim_bench.CHECK)
+        deck = self.deck("check", trim_bench.CHECK, 5)
         for line in ("FROM=1.5e-07 TO=4.5e-07", "stop when time > 5e-07", ".param loadoff=0.45u",
                      "tran 0.1n 1.0u", "check.data"):
             self.assertIn(line, deck)
 
     def test_second_check_deck_windows(self):
         print("second check deck keeps the load to 0.6 us and halts after 0.65 us")
-        deck = self.check_deck("check_supply", trim_bench.CHECK_SUPPLY)
+        deck = self.deck("check_supply", trim_bench.CHECK_SUPPLY, 5)
         for line in ("FROM=1.5e-07 TO=6e-07", "stop when time > 6.5e-07", ".param loadoff=0.6u",
                      "tran 0.1n 2.0u", "check_supply.data"):
             self.assertIn(line, deck)
 
     def test_search_deck_keeps_the_controller(self):
         print("search deck runs the controller in d_cosim and no ramp")
-        with tempfile.TemporaryDirectory() as directory:
-            netlist = os.path.join(directory, "netlist.spice")
-            with open(netlist, "w") as handle:
-                handle.write("* netlist\n")
-            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
-                path = trim_bench.write_deck(directory, "search", "* header", trim_bench.SEARCH, 0)
-            with open(path) as handle:
-                deck = handle.read()
+        deck = self.deck("search", trim_bench.SEARCH, 0)
         self.assertIn("d_cosim", deck)
         self.assertIn(".param rampstart=1", deck)
         self.assertNotIn("selbit", deck)
         self.assertNotIn("v(decide)", deck)
-
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)

@@ -290,19 +290,13 @@ class FlipLevel(unittest.TestCase):
         with self.assertRaises(valley.WaveformError):
             valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
 
-    def test_flip_above_ramp_fails(self):
-        print("a flip above the ramp fails")
-        levels, decisions = self.ramp(3.100)
-        time, vout, clock, decide = flip_ramp(levels, decisions)
-        with self.assertRaises(valley.WaveformError):
-            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
-
-    def test_flip_below_ramp_fails(self):
-        print("a flip below the ramp fails")
-        levels, decisions = self.ramp(2.900)
-        time, vout, clock, decide = flip_ramp(levels, decisions)
-        with self.assertRaises(valley.WaveformError):
-            valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
+    def test_flip_outside_ramp_fails(self):
+        print("a flip above or below the ramp fails")
+        for threshold in (3.100, 2.900):
+            levels, decisions = self.ramp(threshold)
+            time, vout, clock, decide = flip_ramp(levels, decisions)
+            with self.assertRaises(valley.WaveformError):
+                valley.flip_level(time, vout, clock, decide, 0.6, 0.0)
 
     def test_rising_ramp_fails(self):
         print("a rising ramp, whose first decision is high, fails")

@@ -53,3 +53,10 @@ Step error, first retune    -6.2 %     not run    not run
 Step error, final           +0.1 %     +1.4 %     -1.2 %
 Tap lag, final              -0.16 ns   +0.24 ns   -0.39 ns
 =========================== ========== ========== ==========
+
+Replaced
+--------
+
+The selector's well is now on VREF, so its junctions load the taps rather than
+couple them to T0, and the bottom capacitors were made smaller again (see
+"Trim search returned codes one or two steps low").

@@ -162,3 +162,9 @@ are the user time of one `signoff sim` call with one ngspice thread, two at a
 time on a machine that other simulations shared, so they are a guide only.
 The selector adds 32 MOS to every macro transient.
 
+Mirror switches
+---------------
+
+Each leaf now also holds a 2 um PMOS that connects the mirror tap to the dummy
+load of the trim search (see "Trim search returned codes one or two steps
+low"), so the extracted selector holds 168 MOS and two cap_cmim.

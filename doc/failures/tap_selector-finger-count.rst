@@ -18,4 +18,5 @@ Replaced
 --------
 
 The pass PMOS is now one finger of 10 um with its body on T0, as described in
-"Supply step kicked the taps through the selector".
+"Supply step kicked the taps through the selector", and later on VREF (see
+"Trim search returned codes one or two steps low").

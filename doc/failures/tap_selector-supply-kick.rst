@@ -131,3 +131,12 @@ New window       1.4                  102                  fast_hot
 
 The CPU times are the user time of one `signoff sim` call with one ngspice
 thread, on a machine that other simulations shared.
+
+Replaced
+--------
+
+The leaves, their n-well and their rings now run from VREF, because every code
+change of the trim search drew the gate charge of a pass PMOS from T0 (see
+"Trim search returned codes one or two steps low"). The wells and the off
+gates still share one quiet node, so the supply-step path described above
+stays closed.

@@ -95,9 +95,10 @@ The selector's junctions used to couple the taps to T0 and now load them to a
 fixed node, and the mirror switches add their own. The divider's bottom
 capacitors were made smaller, 2 x 21.6 um squares at T0 and 2 x 25.1 um at
 T15 in place of 22.2 and 27.06 um. The tap lag (divider testbench, extracted
-core) lies within -0.64 and +0.62 ns at the three corners and within -0.65 and
-+0.33 ns at the three crossings fast_low_supply, slow_mos_fast_passives and
-fast_mos_slow_passives (``signoff sim sweeps/crossings.toml divider``).
+core) lies within -0.645 and +0.625 ns at the three corners (CI run of commit
+8f3825c) and within -0.638 and +0.350 ns at the three crossings
+fast_low_supply, slow_mos_fast_passives and fast_mos_slow_passives
+(``signoff sim sweeps/crossings.toml divider``).
 
 Start of the comparator's clock
 -------------------------------
@@ -112,3 +113,36 @@ procedure now waits 3 us after TEST rises. The trim testbench cannot afford
 that wait in every search, so its flip run starts its ramp at 0.4 us and finds
 a threshold between 0 and 15 mV at 0.45 to 0.6 us, beside the search's last
 decisions.
+
+Result
+------
+
+The table compares the CI run of commit 60aad33 with that of commit 8f3825c,
+both on the extracted core with ten fixed-seed samples. The extracted selector
+now holds other devices, so the same seeds draw other mismatch, and the
+samples of the two runs are not the same parts.
+
+========================================== ===================== =====================
+Figure                                     Commit 60aad33        Commit 8f3825c
+========================================== ===================== =====================
+Found code's flip level minus 3.000 V      not run               +3.3 to +13.3 mV
+Post-trim valley error, three corners      -47.9 to +9.6 mV      -35.8 to +19.0 mV
+Post-trim valley error, ss, 1.32 V, -40 C  not run               -56.9 to +16.2 mV
+Pre-trim valley sigma, typical             17.6 mV               10.0 mV
+No-load drift, worst                       -4.83 mV              -1.61 mV
+Load step, worst                           -32.6 mV              -36.4 mV
+Supply-step dip, worst                     -18.3 mV              -17.9 mV
+Selector resistance, worst code            3.12 kOhm             2.94 kOhm
+Untrimmed valley at 20 uA                  2.985 to 2.989 V      2.981 to 2.982 V
+========================================== ===================== =====================
+
+At ss, 1.32 V and -40 C sample 10 misses the post-trim row with the right
+code, -55.1, -48.7 and -56.9 mV in its three loaded skip cycles. From 1.08 to
+1.32 V at ss and -40 C every sample's loaded valleys fall by 12 to 21 mV, and
+that supply dependence has not been worked on. The row stands in
+signoff/pending.
+
+You can repeat the trim figures from the project's root::
+
+    make logic layout
+    signoff sim signoff/chargepump.toml trim --corner typical,slow_cold --samples 10 -j 8

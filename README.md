@@ -21,45 +21,47 @@ A three-stage Pumping Gain Increase (PGI) charge pump runs only in the clock cyc
 
 ## Results
 
-The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of commit 60aad33 (`.ci/run` on a fresh clone with an empty HOME, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. That run ended SIGNOFF OPEN for the macro, whose two failed items, the comparator's supply current and the supply current at 20 uA against the project's own rows, stand in signoff/pending, and SIGNOFF PASS for the three drawn blocks. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells).
+The table is spec/table.md of the whole `signoff run signoff/chargepump.toml` in the CI run of commit 8f3825c (`.ci/run` on a fresh clone with an empty HOME, this machine, 8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. That run ended SIGNOFF OPEN for the macro, whose three failed items stand in signoff/pending: the comparator's supply current and the supply current at 20 uA against the project's own rows, and the post-trim valley error at ss, 1.32 V and -40 C, where sample 10 reaches -56.9 mV with the right code. It ended SIGNOFF PASS for the three drawn blocks. The Netlist column names what each row ran on. "Extracted core" means the whole macro with the comparator, the divider and the tap selector simulated from their layouts (capacitance only) and the pump and skip_driver as schematics. "Extracted block" means a block testbench on the drawn block, and "schematic" a block testbench on the hand-written SPICE. signoff's own status says "on the schematic" for every row, because each run also holds cells without a layout (the pump, the skip_driver or the kit's standard cells).
 
-Every closed-loop row ran with the cascoded load sink, which drew its setting within 0.05 % in the closed-loop testbenches and within 0.4 % in every trim sample (rows sink_*), and every corner's trim run simulated its own search. Several rows are met with little margin (post-trim error -47.9 mV against +-50 mV, no-load drift -4.83 mV against +-5 mV, comparator resolution 2.49 ns against 2.5 ns); the datasheet's section Known shortfalls lists them.
+Every closed-loop row ran with the cascoded load sink, which drew its setting within 0.05 % in the closed-loop testbenches and within 0.4 % in every trim sample (rows sink_*), and every corner's trim run simulated its own search. The trim testbench also holds the code that each sample's search found with settled taps and ramps the forced output through its threshold, and every found code flips 3.3 to 13.3 mV above 3.000 V (row trim_settled_flip). Several rows are met with little margin (load step -36.4 mV against +-40 mV, comparator resolution 2.49 ns against 2.5 ns); the datasheet's section Known shortfalls lists them.
 
 <!-- results table: begin -->
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -47.931 | mV | slow_cold iload=4e-05 sample 6 | -47.931 | 9.576 | extracted core | met |
-| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 17.622 | mV | typical iload=4e-05, sigma of 10 samples | 17.622 | 17.622 | extracted core | met |
-| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 138.84 | mV | slow_cold iload=4e-05 vdd=1.32 | 75.462 | 138.84 | extracted core | met |
-| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.2971 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.9268 | 1.2971 | extracted core | met |
-| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -32.556 | mV | slow_cold iload=4e-05 | -32.556 | -25.655 | extracted core | met |
-| Supply current with a 20 uA load | at most 300 | 152.37 | uA | typical iload=2e-05 | 152.37 | 152.37 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9865 | V | typical iload=2e-05 | 2.9865 | 2.9865 | extracted core | met |
-| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9852 | V | slow_cold iload=2e-05 | 2.9852 | 2.9892 | extracted core | met |
-| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 0.57 | mV | typical | 0.57 | 0.57 | extracted core | met |
-| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | -1.074 | mV | typical iload=2e-05 | -1.074 | -1.074 | model and extracted core | met |
+| Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -35.796 | mV | slow_cold iload=4e-05 sample 10 | -35.796 | 18.98 | extracted core | met |
+| Pre-trim valley sigma with the untrimmed code at 40 uA | at most 35 | 10.032 | mV | typical iload=4e-05, sigma of 10 samples | 10.032 | 10.032 | extracted core | met |
+| Peak-to-peak output ripple at 1.32 V and 40 uA | at most 200 | 147.64 | mV | slow_cold iload=4e-05 vdd=1.32 | 75.533 | 147.64 | extracted core | met |
+| Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA | at most 3 | 1.2471 | us | slow_cold iload=4e-05 temp=-40 vdd=1.08 | 0.8868 | 1.2471 | extracted core | met |
+| Valley change for a load step from 0 to 40 uA | at least -40, at most 40 | -36.437 | mV | slow_cold iload=4e-05 | -36.437 | -25.284 | extracted core | met |
+| Supply current with a 20 uA load | at most 300 | 152.67 | uA | typical iload=2e-05 | 152.67 | 152.67 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, typical corner | at least 2.95, at most 3.05 | 2.9824 | V | typical iload=2e-05 | 2.9824 | 2.9824 | extracted core | met |
+| Steady valley with the untrimmed code at 20 uA, every corner | at least 2.95, at most 3.05 | 2.9812 | V | slow_cold iload=2e-05 | 2.9812 | 2.9824 | extracted core | met |
+| Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V | at least -15, at most 15 | 9.581 | mV | typical | 9.581 | 9.581 | extracted core | met |
+| Model mean output minus transistor mean output at 20 uA | at least -25, at most 25 | 2.817 | mV | typical iload=2e-05 | 2.817 | 2.817 | model and extracted core | met |
 | Failed checks in the self-checking bench of the trim controller around the model | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Trim cases that the self-checking bench ran | at least 16 | 25 |  | typical | 25 | 25 | logic in Icarus | met |
 | Trim controller outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | typical | 0 | 0 | logic in Icarus | met |
 | Worst setup and hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1933 | ns | typical | 0.1933 | 0.1933 | routed controller | met |
 | Worst setup and hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.102 | ns | typical | 0.102 | 0.102 | routed controller | met |
 | Routing and design-rule violations of the routed controller | at most 0 | 0 |  | typical | 0 | 0 | routed controller | met |
-| Efficiency at 40 uA, typical corner | at least 45 | 38.179 | % | typical iload=4e-05 | 38.179 | 38.179 | extracted core | missed (stretch) |
-| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -15.878 | mV | slow_cold iload=2e-05 | -15.878 | -6.024 | extracted core | met (stretch) |
-| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9699 | V | slow_cold iload=2e-05 | 2.9699 | 2.9845 | extracted core | met |
-| Lowest valley after the supply steps from 1.08 to 1.32 V in 100 ns, minus the low-supply valley, at 20 uA | at least -50, at most 50 | -18.255 | mV | slow_cold iload=2e-05 | -18.255 | -10.231 | extracted core | met |
-| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | -4.827 | mV | slow_cold iload=4e-05 | -4.827 | -0.995 | extracted core | met |
-| Load sink current minus its setting, the regulation testbench at 20 uA | at least -2, at most 2 | 0.0432 | % | fast_hot iload=2e-05 | 0.0249 | 0.0432 | extracted core | met |
-| Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA | at least -2, at most 2 | 0.021875 | % | fast_hot iload=4e-05 vdd=1.32 | 0.014975 | 0.021875 | extracted core | met |
-| Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA | at least -2, at most 2 | 0.02215 | % | fast_hot iload=4e-05 temp=-40 vdd=1.08 | 0.010825 | 0.02215 | extracted core | met |
-| Load sink current minus its setting, the load_step testbench's loaded window at 40 uA | at least -2, at most 2 | 0.017775 | % | fast_hot iload=4e-05 | 0.01495 | 0.017775 | extracted core | met |
-| Load sink current minus its setting, the supply testbench at 20 uA | at least -2, at most 2 | 0.0294 | % | typical iload=2e-05 | 0.0294 | 0.0294 | extracted core | met |
-| Load sink current minus its setting, the efficiency testbench at 40 uA | at least -2, at most 2 | 0.01685 | % | typical iload=4e-05 | 0.01685 | 0.01685 | extracted core | met |
-| Comparator strap current in the efficiency testbench at 40 uA, extracted core | at most 15 | 24.821 | uA | typical iload=4e-05 | 24.821 | 24.821 | extracted core | missed |
-| Supply current with a 20 uA load, within the power budget of the efficiency row | at most 150 | 152.37 | uA | typical iload=2e-05 | 152.37 | 152.37 | extracted core | missed |
-| Load sink current minus its setting, the line testbench's low-supply window at 20 uA | at least -2, at most 2 | 0.0361 | % | fast_hot iload=2e-05 | 0.01375 | 0.0361 | extracted core | met |
-| Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample | at least -2, at most 2 | -0.3824 | % | typical iload=4e-05 sample 3 | -0.3824 | 0.3783 | extracted core | met |
+| Efficiency at 40 uA, typical corner | at least 45 | 38.662 | % | typical iload=4e-05 | 38.662 | 38.662 | extracted core | missed (stretch) |
+| Valley change across the supply range 1.08 to 1.32 V at 20 uA | at least -20, at most 20 | -17.252 | mV | slow_cold iload=2e-05 | -17.252 | -1.805 | extracted core | met (stretch) |
+| Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run | at least 2.95, at most 3.05 | 2.9647 | V | slow_cold iload=2e-05 | 2.9647 | 2.981 | extracted core | met |
+| Lowest valley after the supply steps from 1.08 to 1.32 V in 100 ns, minus the low-supply valley, at 20 uA | at least -50, at most 50 | -17.948 | mV | slow_cold iload=2e-05 | -17.948 | -5.419 | extracted core | met |
+| Last minus first valley of the no-load window before the load step | at least -5, at most 5 | -1.613 | mV | slow_cold iload=4e-05 | -1.613 | 0.156 | extracted core | met |
+| Flip level of the code that the search found, held with settled taps on a slow ramp of the forced output, minus 3.000 V, every sample | at least 0, at most 15 | 13.275 | mV | typical iload=4e-05 sample 4 | 3.281 | 13.275 | extracted core | met |
+| Post-trim valley error at ss, 1.32 V and -40 C, each sample trimmed at typical and 27 C, at 40 uA and at no load | at least -50, at most 50 | -56.887 | mV | slow_cold iload=4e-05 sample 10 | -56.887 | 16.184 | extracted core | missed |
+| Load sink current minus its setting, the regulation testbench at 20 uA | at least -2, at most 2 | 0.0426 | % | fast_hot iload=2e-05 | 0.02485 | 0.0426 | extracted core | met |
+| Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA | at least -2, at most 2 | 0.019475 | % | fast_hot iload=4e-05 vdd=1.32 | 0.0142 | 0.019475 | extracted core | met |
+| Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA | at least -2, at most 2 | 0.021225 | % | fast_hot iload=4e-05 temp=-40 vdd=1.08 | 0.012425 | 0.021225 | extracted core | met |
+| Load sink current minus its setting, the load_step testbench's loaded window at 40 uA | at least -2, at most 2 | 0.017875 | % | fast_hot iload=4e-05 | 0.01405 | 0.017875 | extracted core | met |
+| Load sink current minus its setting, the supply testbench at 20 uA | at least -2, at most 2 | 0.0292 | % | typical iload=2e-05 | 0.0292 | 0.0292 | extracted core | met |
+| Load sink current minus its setting, the efficiency testbench at 40 uA | at least -2, at most 2 | 0.014875 | % | typical iload=4e-05 | 0.014875 | 0.014875 | extracted core | met |
+| Comparator strap current in the efficiency testbench at 40 uA, extracted core | at most 15 | 24.669 | uA | typical iload=4e-05 | 24.669 | 24.669 | extracted core | missed |
+| Supply current with a 20 uA load, within the power budget of the efficiency row | at most 150 | 152.67 | uA | typical iload=2e-05 | 152.67 | 152.67 | extracted core | missed |
+| Load sink current minus its setting, the line testbench's low-supply window at 20 uA | at least -2, at most 2 | 0.0417 | % | fast_hot iload=2e-05 | 0.01715 | 0.0417 | extracted core | met |
+| Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample | at least -2, at most 2 | -0.3851 | % | typical iload=4e-05 sample 3 | -0.3851 | 0.3775 | extracted core | met |
 | Load sink current minus its setting, the pump testbench's start-up into 40 uA over its last 0.2 us | at least -2, at most 2 | 0.6245 | % | fast_hot | 0.103 | 0.6245 | schematic | met |
 | Pump open-circuit output with the 30 pF load alone | at least 3.9 | 3.9028 | V | slow_cold | 3.9028 | 3.9028 | schematic | met |
 | Pump output resistance from two held output levels | at most 12 | 11.621 | kOhm | slow_cold | 11.621 | 11.621 | schematic | met |
@@ -76,47 +78,47 @@ Every closed-loop row ran with the cascoded load sink, which drew its setting wi
 | Time from CMPCLK rising to a resolved 1 mV decision | at most 2.5 | 2.4906 | ns | slow_cold | 1.1626 | 2.4906 | extracted block | met |
 | Wrong decisions at 1 mV of input, both signs | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp | at most 4 | 3.6223 | mV | typical, sigma of 10 samples | 3.6223 | 3.6223 | extracted block | met |
-| Selector resistance from the selected tap to TAP, worst code | at most 5 | 3.1156 | kOhm | slow_cold | 0.5686 | 3.1156 | extracted block | met |
+| Selector resistance from the selected tap to TAP, worst code | at most 5 | 2.9353 | kOhm | slow_cold | 0.68293 | 2.9353 | extracted block | met |
 | Codes whose TAP is not the intended tap | at most 0 | 0 |  | typical | 0 | 0 | extracted block | met |
-| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | 0.4897 | ns | fast_hot | 0.2953 | 0.4897 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 1.6569 | mV | typical, sigma of 10 samples | 1.6569 | 1.6569 | extracted block | met |
+| Lag of the tap behind a 1.64 mV/ns output ramp, worst code | at least -1, at most 1 | -0.6447 | ns | fast_hot | -0.6447 | 0.6245 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone | at most 3 | 1.899 | mV | typical, sigma of 10 samples | 1.899 | 1.899 | extracted block | met |
 | Mismatches of the controller in d_cosim against three stand-in thresholds, with a second and third search after new reset pulses | at most 0 | 0 |  | typical | 0 | 0 | logic in d_cosim | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold | at most 4 | 3.3112 | mV | slow_cold, sigma of 10 samples | 3.3112 | 3.3112 | extracted block | met |
 | Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, fast_hot | at most 4 | 3.7872 | mV | fast_hot, sigma of 10 samples | 3.7872 | 3.7872 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold | at most 3 | 1.6617 | mV | slow_cold, sigma of 10 samples | 1.6617 | 1.6617 | extracted block | met |
-| Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot | at most 3 | 1.535 | mV | fast_hot, sigma of 10 samples | 1.535 | 1.535 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, slow_cold | at most 3 | 1.8995 | mV | slow_cold, sigma of 10 samples | 1.8995 | 1.8995 | extracted block | met |
+| Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot | at most 3 | 1.8927 | mV | fast_hot, sigma of 10 samples | 1.8927 | 1.8927 | extracted block | met |
 | Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp | at least -12, at most 12 | -8.2612 | mV | slow_cold sample 6 | -8.2612 | 6.042 | extracted block | met |
-| Code-8 threshold at the output of each mismatch sample, from divider mismatch alone | at least 2976, at most 3024 | 3004.5 | mV | fast_hot sample 6 | 2996.9 | 3004.5 | extracted block | met |
+| Code-8 threshold at the output of each mismatch sample, from divider mismatch alone | at least 2976, at most 3024 | 3003.5 | mV | fast_hot sample 7 | 2997.6 | 3003.5 | extracted block | met |
 | Model open-circuit level, the pump's output current at 2.9 and 3.1 V extrapolated to zero | at least 3.9 | 4.1204 | V | slow_cold iload=2e-05 | 4.1204 | 5.307 | model and extracted core | met |
 | Model slow-switching resistance, the sum of 1 / (f C) over the three flying capacitors simulated at the corner | at most 12 | 9.6252 | kOhm | fast_hot iload=2e-05 | 7.8822 | 9.6252 | model and extracted core | met |
 | Model fast-switching resistance, the part of R_OUT beyond R_SSL in quadrature | at most 15 | 10.346 | kOhm | typical iload=2e-05 | 9.6182 | 10.346 | model and extracted core | met |
 | Model output resistance, the slope of the pump's output current between 2.9 and 3.1 V | at most 15 | 13.607 | kOhm | fast_hot iload=2e-05 | 12.814 | 13.607 | model and extracted core | met |
-| Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire | at least 27, at most 35 | 34.137 | pF | slow_cold iload=2e-05 | 28.019 | 34.137 | model and extracted core | met |
+| Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire | at least 27, at most 35 | 34.165 | pF | slow_cold iload=2e-05 | 28.045 | 34.165 | model and extracted core | met |
 | Model comparator offset, INP minus INN at the flip, nominal devices | at least -3, at most 3 | 0.8002 | mV | typical iload=2e-05 | -0.1072 | 0.8002 | model and extracted core | met |
 | Model comparator delay, from its clock rising to a resolved 1 mV decision | at most 2.5 | 2.4906 | ns | slow_cold iload=2e-05 | 1.1626 | 2.4906 | model and extracted core | met |
-| Model divider current at 3.0 V, through the selector at code 0 | at least 3, at most 5 | 4.4475 | uA | fast_hot iload=2e-05 | 3.7154 | 4.4475 | model and extracted core | met |
-| Model threshold of code 0, the output level at which tap 0 equals VREF | at least 2.869, at most 2.899 | 2.8877 | V | fast_hot iload=2e-05 | 2.8839 | 2.8877 | model and extracted core | met |
-| Model threshold of code 1, the output level at which tap 1 equals VREF | at least 2.8835, at most 2.9135 | 2.902 | V | fast_hot iload=2e-05 | 2.8984 | 2.902 | model and extracted core | met |
-| Model threshold of code 2, the output level at which tap 2 equals VREF | at least 2.898, at most 2.928 | 2.9164 | V | fast_hot iload=2e-05 | 2.913 | 2.9164 | model and extracted core | met |
-| Model threshold of code 3, the output level at which tap 3 equals VREF | at least 2.9125, at most 2.9425 | 2.9308 | V | fast_hot iload=2e-05 | 2.9275 | 2.9308 | model and extracted core | met |
-| Model threshold of code 4, the output level at which tap 4 equals VREF | at least 2.927, at most 2.957 | 2.9451 | V | fast_hot iload=2e-05 | 2.942 | 2.9451 | model and extracted core | met |
-| Model threshold of code 5, the output level at which tap 5 equals VREF | at least 2.9415, at most 2.9715 | 2.9595 | V | fast_hot iload=2e-05 | 2.9566 | 2.9595 | model and extracted core | met |
-| Model threshold of code 6, the output level at which tap 6 equals VREF | at least 2.956, at most 2.986 | 2.9739 | V | fast_hot iload=2e-05 | 2.9711 | 2.9739 | model and extracted core | met |
-| Model threshold of code 7, the output level at which tap 7 equals VREF | at least 2.9705, at most 3.0005 | 2.9883 | V | fast_hot iload=2e-05 | 2.9856 | 2.9883 | model and extracted core | met |
-| Model threshold of code 8, the output level at which tap 8 equals VREF | at least 2.985, at most 3.015 | 3.0027 | V | fast_hot iload=2e-05 | 3.0002 | 3.0027 | model and extracted core | met |
-| Model threshold of code 9, the output level at which tap 9 equals VREF | at least 2.9992, at most 3.0292 | 3.0168 | V | fast_hot iload=2e-05 | 3.0144 | 3.0168 | model and extracted core | met |
-| Model threshold of code 10, the output level at which tap 10 equals VREF | at least 3.0134, at most 3.0434 | 3.031 | V | fast_hot iload=2e-05 | 3.0286 | 3.031 | model and extracted core | met |
-| Model threshold of code 11, the output level at which tap 11 equals VREF | at least 3.0276, at most 3.0576 | 3.0451 | V | fast_hot iload=2e-05 | 3.0428 | 3.0451 | model and extracted core | met |
-| Model threshold of code 12, the output level at which tap 12 equals VREF | at least 3.0418, at most 3.0718 | 3.0593 | V | fast_hot iload=2e-05 | 3.0569 | 3.0593 | model and extracted core | met |
-| Model threshold of code 13, the output level at which tap 13 equals VREF | at least 3.056, at most 3.086 | 3.0735 | V | fast_hot iload=2e-05 | 3.0711 | 3.0735 | model and extracted core | met |
-| Model threshold of code 14, the output level at which tap 14 equals VREF | at least 3.0702, at most 3.1002 | 3.0877 | V | fast_hot iload=2e-05 | 3.0853 | 3.0877 | model and extracted core | met |
-| Model threshold of code 15, the output level at which tap 15 equals VREF | at least 3.0844, at most 3.1144 | 3.102 | V | fast_hot iload=2e-05 | 3.0995 | 3.102 | model and extracted core | met |
+| Model divider current at 3.0 V, through the selector at code 0 | at least 3, at most 5 | 4.4473 | uA | fast_hot iload=2e-05 | 3.7154 | 4.4473 | model and extracted core | met |
+| Model threshold of code 0, the output level at which tap 0 equals VREF | at least 2.869, at most 2.899 | 2.8874 | V | fast_hot iload=2e-05 | 2.8839 | 2.8874 | model and extracted core | met |
+| Model threshold of code 1, the output level at which tap 1 equals VREF | at least 2.8835, at most 2.9135 | 2.9015 | V | fast_hot iload=2e-05 | 2.8984 | 2.9015 | model and extracted core | met |
+| Model threshold of code 2, the output level at which tap 2 equals VREF | at least 2.898, at most 2.928 | 2.9156 | V | fast_hot iload=2e-05 | 2.9129 | 2.9156 | model and extracted core | met |
+| Model threshold of code 3, the output level at which tap 3 equals VREF | at least 2.9125, at most 2.9425 | 2.9298 | V | fast_hot iload=2e-05 | 2.9275 | 2.9298 | model and extracted core | met |
+| Model threshold of code 4, the output level at which tap 4 equals VREF | at least 2.927, at most 2.957 | 2.9439 | V | fast_hot iload=2e-05 | 2.942 | 2.9439 | model and extracted core | met |
+| Model threshold of code 5, the output level at which tap 5 equals VREF | at least 2.9415, at most 2.9715 | 2.9581 | V | fast_hot iload=2e-05 | 2.9565 | 2.9581 | model and extracted core | met |
+| Model threshold of code 6, the output level at which tap 6 equals VREF | at least 2.956, at most 2.986 | 2.9722 | V | fast_hot iload=2e-05 | 2.9711 | 2.9722 | model and extracted core | met |
+| Model threshold of code 7, the output level at which tap 7 equals VREF | at least 2.9705, at most 3.0005 | 2.9864 | V | fast_hot iload=2e-05 | 2.9856 | 2.9864 | model and extracted core | met |
+| Model threshold of code 8, the output level at which tap 8 equals VREF | at least 2.985, at most 3.015 | 3.0006 | V | fast_hot iload=2e-05 | 3.0001 | 3.0006 | model and extracted core | met |
+| Model threshold of code 9, the output level at which tap 9 equals VREF | at least 2.9992, at most 3.0292 | 3.0145 | V | fast_hot iload=2e-05 | 3.0143 | 3.0145 | model and extracted core | met |
+| Model threshold of code 10, the output level at which tap 10 equals VREF | at least 3.0134, at most 3.0434 | 3.0286 | V | slow_cold iload=2e-05 | 3.0285 | 3.0286 | model and extracted core | met |
+| Model threshold of code 11, the output level at which tap 11 equals VREF | at least 3.0276, at most 3.0576 | 3.0428 | V | slow_cold iload=2e-05 | 3.0425 | 3.0428 | model and extracted core | met |
+| Model threshold of code 12, the output level at which tap 12 equals VREF | at least 3.0418, at most 3.0718 | 3.0565 | V | fast_hot iload=2e-05 | 3.0565 | 3.0569 | model and extracted core | met |
+| Model threshold of code 13, the output level at which tap 13 equals VREF | at least 3.056, at most 3.086 | 3.0705 | V | fast_hot iload=2e-05 | 3.0705 | 3.0712 | model and extracted core | met |
+| Model threshold of code 14, the output level at which tap 14 equals VREF | at least 3.0702, at most 3.1002 | 3.0846 | V | fast_hot iload=2e-05 | 3.0846 | 3.0854 | model and extracted core | met |
+| Model threshold of code 15, the output level at which tap 15 equals VREF | at least 3.0844, at most 3.1144 | 3.0988 | V | fast_hot iload=2e-05 | 3.0988 | 3.0996 | model and extracted core | met |
 | Comparator decision noise at its input, the sampled kT/C of the pair's gates and the pair's noise over its integration time, estimate from .noise | at most 500 | 422.56 | uV | typical | 380.29 | 422.56 | extracted block | met |
-| Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise | at most 200 | 94.772 | uV | typical | 63.343 | 94.772 | extracted block | met |
+| Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise | at most 200 | 95.229 | uV | typical | 61.642 | 95.229 | extracted block | met |
 
 <!-- results table: end -->
 
-The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst, made before the present selector, comparator and pump output stage and not run again as a whole). With the present pump, the pump testbench alone at two crossings (``signoff sim sweeps/crossings.toml pump --corner fast_low_supply,slow_mos_fast_passives``, schematic) misses its open-circuit row at fast_low_supply (3.843 V) and its output resistance row at slow_mos_fast_passives (13.75 kOhm), and these two stand in signoff/pending. Six resized pumps met both rows and were withdrawn, because each failed a closed-loop or first-burst row (doc/failures, "Open-circuit level and output resistance at the crossings"). The divider's speed-up capacitors were re-split for the crossings, and the tap lag now lies within -0.783 and 0.701 ns at the three corners and the four crossings ("Divider tap lag left the window at the crossings").
+The three drawn blocks pass their own configurations (signoff/comparator.toml, signoff/divider.toml and signoff/tap_selector.toml: DRC, LVS, one row each on the extracted block, and the layout rule script) with SIGNOFF PASS in the same CI run. The block testbenches were also run once at four crossings of the specification's ranges (`make crossings`, sweeps/crossings.rst, made before the present selector, comparator and pump output stage and not run again as a whole). With the present pump, the pump testbench alone at two crossings (``signoff sim sweeps/crossings.toml pump --corner fast_low_supply,slow_mos_fast_passives``, schematic) misses its open-circuit row at fast_low_supply (3.843 V) and its output resistance row at slow_mos_fast_passives (13.75 kOhm), and these two stand in signoff/pending. Six resized pumps met both rows and were withdrawn, because each failed a closed-loop or first-burst row (doc/failures, "Open-circuit level and output resistance at the crossings"). The divider's speed-up capacitors were re-split for the crossings ("Divider tap lag left the window at the crossings") and made smaller once the selector's well moved to VREF, and the tap lag now lies within -0.645 and 0.625 ns at the three corners and within -0.638 and 0.350 ns at the three crossings fast_low_supply, slow_mos_fast_passives and fast_mos_slow_passives (divider testbench, ``signoff sim sweeps/crossings.toml divider``).
 
 ## Running it
 
@@ -141,26 +143,28 @@ Run the project's own tests of its measurements and scripts:
 
     make test
 
-The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit 2f76093 took 29 minutes 15 seconds of wall time and 163.7 CPU minutes (9,761 s of user time and 62 s of system time, from `/usr/bin/time -v`) on 8 cores with nothing else running, and printed the same table as the CI run of commit 60aad33 (165.1 CPU minutes, 37 minutes 14 seconds, while two other simulations shared the machine), whose figures the tables here give. The budget of this content is 150 CPU minutes, so ci_time stays in signoff/pending. The present testbenches and circuits (fewer MOS in the selector, the comparator and the skip_driver, a shorter line testbench, a first-burst testbench of its own) took the cost from 170.2 to 217.1 CPU minutes in the three runs of the earlier design down to 163.7. The spans of the macro's run folders (wall time of each folder's files, one ngspice thread a run), added up by testbench:
+The continuous integration script `.ci/run` builds the logic and the layouts, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. The CI run of commit 8f3825c, whose figures the tables here give, took 50 minutes 28 seconds of wall time and 343.1 CPU minutes (20,482 s of user time and 101 s of system time, from `/usr/bin/time -v`) on 8 cores with nothing else running. The same script on commit ecdb057, the design before the trim testbench's flip run, its second check and the selector's mirror dummy, took 267.9 CPU minutes (15,972 s and 102 s) and 45 minutes 43 seconds on the same machine on the same day, against 164.6 CPU minutes recorded for it earlier, so the machine ran about 1.6 times slower than in the earlier runs. The change adds 75 CPU minutes, mostly the flip run at typical and the second check at slow_cold (ten runs each). The budget of this content is 150 CPU minutes, and a machine with 2 cores at this speed would need about 170 minutes, so ci_time stays in signoff/pending. The spans of the macro's run folders (wall time of each folder's files, one ngspice thread a run), added up by testbench:
 
-| Testbench | Runs in 2f76093 | CI run of 2f3c523 | CI run of 2f76093 |
+| Testbench | Runs in 8f3825c | CI run of ecdb057 | CI run of 8f3825c |
 |---|---|---|---|
-| trim | 30 | 90.3 | 89.0 |
-| settle | 3 | 13.5 | 13.5 |
-| load_step | 3 | 11.1 | 10.6 |
-| pump | 2 | 9.2 | 9.8 |
-| ripple | 3 | 8.3 | 8.0 |
-| regulation | 3 | 8.3 | 7.9 |
-| line | 3 | 18.4 | 7.5 |
-| comparator_offset | 30 | 7.2 | 6.6 |
-| model | 3 | 5.6 | 5.1 |
-| cosim | 1 | 4.1 | 4.0 |
-| efficiency, supply, comparator, skip_driver, flow, controller, divider, tap_selector, divider_ratio, logic_bench, reset_test | 1 to 30 each | 12.0 | 12.1 |
-| comparator_noise, tap_noise, pump_idle | 2 or 3 each | 0.2 | 0.5 |
-| all run folders | | 188.0 | 174.7 |
-| whole `.ci/run` (CPU time) | | 196.9 | 163.7 |
+| trim | 30 | 121.5 | 208.3 |
+| of which search, check, untrimmed | 30, 30, 10 | 47.2, 58.2, 15.9 | 57.9, 72.2, 18.1 |
+| of which flip run, check at 1.32 V | 10, 10 | | 24.8, 35.2 |
+| settle | 3 | 15.9 | 21.4 |
+| load_step | 3 | 12.6 | 17.6 |
+| pump | 2 | 20.1 | 12.1 |
+| ripple | 3 | 9.9 | 12.0 |
+| regulation | 3 | 11.6 | 12.0 |
+| line | 3 | 13.3 | 11.1 |
+| comparator_offset | 30 | 13.1 | 7.3 |
+| model | 3 | 9.6 | 6.9 |
+| cosim | 1 | 6.8 | 5.9 |
+| efficiency, supply, comparator, skip_driver, flow, controller, divider, tap_selector, divider_ratio, logic_bench, reset_test | 1 to 30 each | 20.3 | 16.3 |
+| comparator_noise, tap_noise, pump_idle | 2 or 3 each | 0.9 | 0.6 |
+| all run folders | | 255.4 | 331.7 |
+| whole `.ci/run` (CPU time) | | 267.9 | 343.1 |
 
-The spans of the run of commit 2f76093 add up to more than its CPU time, because eight runs shared eight cores with signoff's own processes, so they rank the testbenches but do not measure them exactly.
+Eight runs shared eight cores with signoff's own processes, and the same testbench moved by up to 40 % between the two runs (pump 20.1 against 12.1 minutes on the same netlist), so the spans rank the testbenches but do not measure them exactly. A regulation testbench at typical run alone took 180 s of CPU time on commit ecdb057 and 188 s on the present circuits.
 
 The verification guide (section Simulation cost) gives what changed for each testbench and the levers that were measured and not taken.
 
@@ -183,7 +187,7 @@ The testbenches, the real-number model and its trim, the controller's testbench,
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply. Inside the macro the pump, the driver and the comparator have straps of their own, which the supply ring joins; the efficiency testbench feeds them apart. |
 | CLK | input | 100 MHz clock |
-| VREF | input | 0.600 V reference |
+| VREF | input | 0.600 V reference of the comparator, which also holds the tap selector's n-well and off gates |
 | EN | input | runs the regulator |
 | TEST | input | test mode: pump idle, controller clock running, overrides EN |
 | RST_N | input | clears the search and DONE; a search starts when it rises with TEST high |
@@ -195,10 +199,10 @@ The testbenches, the real-number model and its trim, the controller's testbench,
 ## Trim procedure
 
 1. Raise TEST and force 3.000 V on VOUT through at most 100 Ohm, with the load idle.
-2. Once VOUT has settled, pulse RST_N low. The search starts at the first clock after RST_N rises and takes 64 clock cycles (640 ns).
+2. Wait at least 3 us after TEST rises, so that the tap string settles from the comparator's first cycles, then pulse RST_N low. The search starts at the first clock after RST_N rises and takes 64 clock cycles (640 ns).
 3. When DONE is high, read CODE[3:0] and fuse it into TRIM[3:0].
 
-The search returns the smallest code whose threshold is at or above 3.000 V (15 when none is), so the trimmed threshold lies 0 to 15 mV above 3.000 V. A new search needs a new RST_N pulse.
+The search returns the smallest code whose threshold is at or above 3.000 V (15 when none is), so the trimmed threshold lies 0 to 15 mV above 3.000 V. The trim testbench checks this for every sample against the threshold of the found code with settled taps (row trim_settled_flip). A new search needs a new RST_N pulse.
 
 ## Files
 
@@ -210,7 +214,7 @@ The search returns the smallest code whose threshold is at or above 3.000 V (15 
 | logic/ | trim controller and its d_cosim wrapper; logic/tests/ holds its self-checking testbench around the model and the reset test, run in Icarus |
 | model/ | the real-number SystemVerilog model of the macro and its Icarus testbench for the agreement run |
 | flow/ | ORFS configuration, constraints and timing script of the controller, run by scripts/flow.py |
-| benches/ | ngspice decks, the shared harness and the trim bench template |
+| benches/ | ngspice decks, the shared harness, the trim bench template and the fixed-code stand-in for the controller in its flip run |
 | scripts/ | valley finder, the closed-loop bench figures, the trim bench, the layout rule script (LU.b and wide-line spacing), the EXTBlock step, the crossing table, the sigma study by device family, the model bench, the controller's testbench and reset-test runners, the flow script, the results-table generator and the datasheet plots (scripts/plot_datasheet.py writes doc/plots/ from a run's waveforms and needs matplotlib) |
 | tests/ | tests of the project's own measurements and scripts; tests/faults/ holds the planted faults |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
