@@ -31,7 +31,7 @@ set y_pass [expr {$y_vdd + 1.7 + $pass_half}]
 set mirror_finger 2.0
 set mirror_half [expr {$mirror_finger / 2}]
 set y_mirror [expr {$y_pass + $pass_half + 3.01 + $mirror_half}]
-set y_dummy [expr {$y_mirror - 0.45}]
+set y_mirror_line [expr {$y_mirror - 0.45}]
 set y_taps [expr {$y_mirror + $mirror_half + 2.2}]
 set width [expr {$first_leaf + 16 * $leaf_pitch}]
 set x_plates [expr {$width + 10.0}]
@@ -175,7 +175,7 @@ for {set j 8} {$j < 16} {incr j} {
     hline m3 [expr {$first_nor - 1.0}] $width [expr {$y_code + $j * $line_pitch}] 0.15
 }
 hline m3 0 $width $y_tap 0.15
-hline m3 $first_leaf [expr {$x_plates + 0.3}] $y_dummy 0.15
+hline m3 $first_leaf [expr {$x_plates + 0.3}] $y_mirror_line 0.15
 
 # The pass NMOS reach TAP through a second line below their row and a single
 # Metal4 riser, because a riser in every leaf would load TAP more.
@@ -308,10 +308,10 @@ for {set leaf 0} {$leaf < 16} {incr leaf} {
         [expr {max($x_pp + $span - 0.155, $x_enb + 0.1)}] [expr {$y_mirror - $mirror_half + 0.02}]
     stub $x_pp [expr {$y_pass + $pass_half + 1.005}] [expr {$y_mirror - $mirror_half - 1.005}]
 
-    # Take the mirror PMOS left strip to DUMMY and its right strip up to the mirror tap
-    via via1 [expr {$x_pp - $span}] $y_dummy
-    pad m2 [expr {$x_pp - $span}] $y_dummy
-    via via2 [expr {$x_pp - $span}] $y_dummy
+    # Take the mirror PMOS left strip to MIRROR and its right strip up to the mirror tap
+    via via1 [expr {$x_pp - $span}] $y_mirror_line
+    pad m2 [expr {$x_pp - $span}] $y_mirror_line
+    via via2 [expr {$x_pp - $span}] $y_mirror_line
     set y_mirror_tap [expr {$y_mirror + 0.45}]
     stack [expr {$x_pp + $span}] $y_mirror_tap
     set y_line [expr {$y_taps + (15 - $leaf) * $line_pitch}]
@@ -379,8 +379,8 @@ rect m6 [expr {$x_plates - 5.0}] [expr {$y_plates - 1.0}] [expr {$x_plates + 5.0
 cut via5 $x_plates $y_plates 1.4
 rect m5 [expr {$x_plates - 1.0}] [expr {$y_plates - 1.0}] [expr {$x_plates + 1.0}] [expr {$y_plates + 1.0}]
 cut via4 $x_plates $y_plates 0.4
-vline m4 $x_plates [expr {$y_plates - 0.3}] [expr {$y_dummy + 0.2}] 0.3
-via via3 $x_plates $y_dummy
+vline m4 $x_plates [expr {$y_plates - 0.3}] [expr {$y_mirror_line + 0.2}] 0.3
+via via3 $x_plates $y_mirror_line
 
 # Take the VSS plate down to the VSS rail, which runs on under it
 set y_via [plate_lead $x_vss [expr {$y_plates - $dummy_size(VSS) / 2}]]

@@ -26,13 +26,13 @@ TYPICAL = [
     (r"(cornerHBT\.lib hbt_)(typ|wcs|bcs)", r"\g<1>typ"),
     (r"(cornerDIO\.lib dio_)(tt|ss|ff|sf|fs)", r"\g<1>tt"),
     (r"(?m)^\.temp\s+\S+\s*$", ".temp 27"),
-    (r"(?m)^\.param vdd=\S+\s*$", ".param vdd=1.2"),
 ]
+SUPPLY_LINE = r"(?m)^\.param vdd=\S+\s*$"
 
 # The tester's ramp starts after the end of every run but the flip run.
+NO_RAMP = {"forcefrom": 0, "forceknee": 0, "forceto": 0, "rampstart": "1", "rampknee": "2", "rampstop": "3"}
 SEARCH = {"testlevel": 1, "enlevel": 0, "rforce": 100, "cpin": "100p", "vstart": "{vforce}",
-          "iloadset": 0, "loadon": "1", "loadoff": "2",
-          "forcefrom": 0, "forceknee": 0, "forceto": 0, "rampstart": "1", "rampknee": "2", "rampstop": "3"}
+          "iloadset": 0, "loadon": "1", "loadoff": "2", **NO_RAMP}
 LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 
 # The check runs loaded first, because the loaded output settles from vstart within
@@ -45,8 +45,7 @@ LOAD = os.environ.get("SIGNOFF_ILOAD", "4e-05")
 # its start state with a time constant of about 0.5 us, so the loaded valleys read
 # up to 8 mV lower than after 2 us, which errs on the safe side.
 CHECK = {"testlevel": 0, "enlevel": 1, "rforce": "1e12", "cpin": "1e-18", "vstart": 3.02,
-         "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u",
-         "forcefrom": 0, "forceknee": 0, "forceto": 0, "rampstart": "1", "rampknee": "2", "rampstop": "3"}
+         "iloadset": LOAD, "loadon": "10n", "loadoff": "0.45u", **NO_RAMP}
 
 # The check halts at the first CK1 pulse after 0.5 us and runs on for 60 ns, so
 # that the burst closes the first no-load valley. Without such a pulse it stops at
@@ -96,7 +95,7 @@ class TrimError(Exception):
 
 def supply_header(text, vdd):
     """The header with the supply set to vdd."""
-    text, count = re.subn(r"(?m)^\.param vdd=\S+\s*$", f".param vdd={vdd:g}", text)
+    text, count = re.subn(SUPPLY_LINE, f".param vdd={vdd:g}", text)
     if count != 1:
         raise TrimError(f"cannot set the supply: {count} lines set vdd")
     return text
@@ -119,7 +118,7 @@ def typical_header(text):
         text, count = re.subn(pattern, replacement, text)
         if count != 1:
             raise TrimError(f"cannot make the typical header: '{pattern}' matched {count} times")
-    return text
+    return supply_header(text, 1.2)
 
 
 def write_deck(folder, name, header, values, code, halt=True):
@@ -149,11 +148,13 @@ def write_deck(folder, name, header, values, code, halt=True):
                 .replace("@TSTOP@", STOP[name])
                 .replace("@PROBES@", FLIP_PROBES if name == "flip" else "")
                 .replace("@WAVE@", os.path.join(folder, f"{name}.data")))
-    checking = name in WINDOWS
-    loaded, _, halt_after = WINDOWS.get(name, (None, None, None))
-    deck = deck.replace("@SINK@", sink_lines(*loaded) if checking else "")
-    stop = float(STOP[name].rstrip("u")) * 1e-6
-    breaks = break_lines(halt_after, BURST_TAIL, stop) if checking and halt else ("", "")
+    sink, breaks = "", ("", "")
+    if name in WINDOWS:
+        loaded, _, halt_after = WINDOWS[name]
+        sink = sink_lines(*loaded)
+        if halt:
+            breaks = break_lines(halt_after, BURST_TAIL, float(STOP[name].rstrip("u")) * 1e-6)
+    deck = deck.replace("@SINK@", sink)
     deck = deck.replace("@BREAK@", breaks[0]).replace("@RESUME@", breaks[1])
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:

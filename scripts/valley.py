@@ -52,15 +52,8 @@ def burst_ends(time, marker, threshold, gap):
     A burst is a run of marker pulses whose low gaps are shorter than gap. The
     end of the burst is the falling crossing of its last pulse.
     """
-    rising, falling = [], []
-    high = marker[0] > threshold
-    for index in range(1, len(time)):
-        now = marker[index] > threshold
-        if now != high:
-            fraction = (threshold - marker[index - 1]) / (marker[index] - marker[index - 1])
-            crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
-            (rising if now else falling).append(crossing)
-            high = now
+    rising = crossings(time, marker, threshold)
+    falling = crossings(time, marker, threshold, rising=False)
     ends = []
     for fall in falling:
         after = bisect.bisect_right(rising, fall)
@@ -148,11 +141,11 @@ def settle_time(valleys, final, band):
 
 
 def crossings(time, signal, threshold, rising=True):
-    """Times at which signal crosses threshold in one direction, interpolated."""
+    """Times at which signal goes above threshold, or back, interpolated."""
     found = []
     for index in range(1, len(time)):
         before, after = signal[index - 1], signal[index]
-        if (before < threshold <= after) if rising else (before >= threshold > after):
+        if (before <= threshold < after) if rising else (before > threshold >= after):
             fraction = (threshold - before) / (after - before)
             found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
     return found
