@@ -1,6 +1,7 @@
 Comparator testbench
 
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 * supplies, the comparator and its clock buffer on their own source
@@ -26,6 +27,7 @@ Rsel tapnode inn 5k
 Cjunction inn 0 230f
 
 XDUT vdd 0 clk inp inn outp outn comparator
+XWELLS inp inn 0 comparator_wells
 
 * SR latch of kit NOR gates as the load
 XSET q outp qb vload 0 sg13g2_nor2_1

@@ -1,6 +1,7 @@
 Comparator decision noise at the input, estimate from .noise
 
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 * KLU returns no noise vectors, so this deck runs on ngspice's Sparse solver.
@@ -29,6 +30,7 @@ Rsel tapnode inn 5k noisy=0
 Cjunction inn 0 230f
 
 XDUT vdd 0 clk inp inn outp outn comparator
+XWELLS inp inn 0 comparator_wells
 
 * SR latch of kit NOR gates as the load
 XSET q outp qb vload 0 sg13g2_nor2_1

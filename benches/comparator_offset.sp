@@ -6,6 +6,7 @@ Comparator offset testbench, the offset run of the comparator testbench alone
 * around the comparator is the same as in the comparator testbench.
 
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 * supplies, the comparator and its clock buffer on their own source
@@ -31,6 +32,7 @@ Rsel tapnode inn 5k
 Cjunction inn 0 230f
 
 XDUT vdd 0 clk inp inn outp outn comparator
+XWELLS inp inn 0 comparator_wells
 
 * SR latch of kit NOR gates as the load
 XSET q outp qb vload 0 sg13g2_nor2_1

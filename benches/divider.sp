@@ -3,6 +3,7 @@ Divider testbench
 .include circuits/divider.spice
 .include circuits/tap_selector.spice
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 Vdd vdd 0 {vdd}
@@ -32,6 +33,7 @@ XLOW clklow vdd 0 sg13g2_tielo
 Vrefsrc refsrc 0 {vref}
 Rref refsrc vrefin 10k
 XCMP vdd 0 clklow vrefin tap outp outn comparator
+XWELLS vrefin tap 0 comparator_wells
 
 .save v(vout) v(tap) i(vout) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 

@@ -3,6 +3,7 @@ Divider tap ratios at 3.0 V
 .include circuits/divider.spice
 .include circuits/tap_selector.spice
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 Vdd vdd 0 {vdd}
@@ -23,6 +24,7 @@ XLOW low vdd 0 sg13g2_tielo
 Vrefsrc refsrc 0 {vref}
 Rref refsrc vrefin 10k
 XCMP vdd 0 low vrefin tap outp outn comparator
+XWELLS vrefin tap 0 comparator_wells
 
 .control
 * The ratios are static, so an operating point stands in for the divider

@@ -3,6 +3,7 @@ Noise at TAP from the divider and the selector at code 8, estimate from .noise
 .include circuits/divider.spice
 .include circuits/tap_selector.spice
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 * KLU returns no noise vectors, so this deck runs on ngspice's Sparse solver.
@@ -35,6 +36,7 @@ XSEL vdd 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 
 Vrefsrc refsrc 0 {vref}
 Rref refsrc vrefin 10k noisy=0
 XCMP vdd 0 low vrefin tap outp outn comparator
+XWELLS vrefin tap 0 comparator_wells
 
 * lone rppd of one top unit for the 4kTR check, and its twin at 10 mV for R
 Vlone lonesrc 0 dc 0 ac 0

@@ -3,6 +3,7 @@ Tap selector testbench
 .include circuits/divider.spice
 .include circuits/tap_selector.spice
 .include circuits/comparator.spice
+.include benches/include/comparator_wells.sp
 .include sg13g2_stdcell.spice
 
 Vdd vdd 0 {vdd}
@@ -28,6 +29,7 @@ XLOW clklow vdd 0 sg13g2_tielo
 Vrefsrc refsrc 0 {vref}
 Rref refsrc vrefin 10k
 XCMP vdd 0 clklow vrefin tap outp outn comparator
+XWELLS vrefin tap 0 comparator_wells
 
 * test current into TAP, 10 nA when the probe is raised by 100 mV
 Vprobe probe 0 0.6

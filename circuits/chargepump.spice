@@ -27,6 +27,14 @@ CWCMPCLK CMPCLK VSS 8f
 CWOUTP OUTP VSS 3f
 CWOUTN OUTN VSS 3f
 CWDECIDE DECIDE VSS 10f
+
+* n-well junctions to the substrate, which Magic does not extract: the
+* selector's well on VREF (64 x 22.6 um as drawn) as the kit's diode, and
+* the comparator's two input wells (4.7 x 5.87 um each) as the 14 fF that
+* the kit's diode of that size gives at 0.6 V, as in the comparator's
+* testbench
 XWELL VREF VSS ddnwpsub w=22.6u l=64u
+CWELLCP VREF VSS 14f
+CWELLCN TAP VSS 14f
 
 .ends chargepump

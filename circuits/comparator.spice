@@ -15,17 +15,22 @@ XEVN EVAL CLKB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 * The pair's gates are sampled while CLK is low and left floating while it
 * evaluates, so the gate charge that the pair draws at each edge stays on GP
 * and GN and is given back at reset. The pins only see the switches.
-XSAP GP EVAL INP VDD sg13_lv_pmos w=1u l=0.13u ; PMOS, the NMOS hardly conducts at 0.6 V when slow and cold
-XSAN GN EVAL INN VDD sg13_lv_pmos w=1u l=0.13u
-XDMP INP CLKB INP VDD sg13_lv_pmos w=0.5u l=0.13u ; half-size dummy, takes back the switch charge on the pin
-XDMN INN CLKB INN VDD sg13_lv_pmos w=0.5u l=0.13u
+* Each switch and its dummy sit in an n-well of their own on their input, so
+* the switch's threshold carries no body effect and does not rise with the
+* supply, and the sampled gate follows a falling input at slow, cold devices
+* and 1.32 V. Each well adds its junction to the pin (14 fF), which the
+* extraction leaves out and the parent netlist and the testbenches add.
+XSAP GP EVAL INP INP sg13_lv_pmos w=1u l=0.13u ; PMOS, the NMOS hardly conducts at 0.6 V when slow and cold
+XSAN GN EVAL INN INN sg13_lv_pmos w=1u l=0.13u
+XDMP INP CLKB INP INP sg13_lv_pmos w=0.5u l=0.13u ; half-size dummy on the switch's body, takes back the switch charge on the pin
+XDMN INN CLKB INN INN sg13_lv_pmos w=0.5u l=0.13u
 XCGP VSS GP VSS VSS sg13_lv_nmos w=2u l=1.5u ; about 40 fF, limits the droop of the floating gate
 XCGN VSS GN VSS VSS sg13_lv_nmos w=2u l=1.5u
 
 * input stage, integrating on DP and DN while EVAL is high
-XTAIL FOOT EVAL VSS VSS sg13_lv_nmos w=1.5u l=0.5u ; 1 um gave 2.8 ns at slow_cold, and it is still weak enough to keep the pair near weak inversion
-XINP DP GP FOOT VSS sg13_lv_nmos w=16u l=0.3u ng=4 ; 4.8 um2, about 2.3 mV of offset sigma on its own
-XINN DN GN FOOT VSS sg13_lv_nmos w=16u l=0.3u ng=4
+XTAIL FOOT EVAL VSS VSS sg13_lv_nmos w=2.25u l=0.5u ; scales with the pair, so the pair stays near weak inversion at the same speed
+XINP DP GP FOOT VSS sg13_lv_nmos w=24u l=0.3u ng=4 ; 7.2 um2, about 2.1 mV of offset sigma on its own, most of the comparator's
+XINN DN GN FOOT VSS sg13_lv_nmos w=24u l=0.3u ng=4
 XRSP DP EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; precharge, small to keep DP light
 XRSN DN EVAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 

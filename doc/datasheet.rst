@@ -30,7 +30,7 @@ Pins
    * - VREF
      - input
      - 0.600 V, source impedance up to 10 kOhm with 1 pF
-     - comparator reference, which also holds the tap selector's n-well and off gates, whose leakage draws 0.13 nA at typical and 4.9 nA at fast_hot (an operating point of a copy of the selector testbench, extracted, run outside CI)
+     - comparator reference, which also holds the tap selector's n-well and off gates, whose leakage draws 0.13 nA at typical and 4.9 nA at fast_hot (an operating point of a copy of the selector testbench, extracted, run outside CI), and the n-well of the comparator's sampling switch on this input (about 14 fF)
    * - EN
      - input
      - CMOS levels
@@ -1061,7 +1061,7 @@ Every plot below comes from the waveforms and values of the CI run of commit 8f3
 Layout
 ------
 
-The comparator, the divider and the tap selector are drawn by the Magic scripts in layout/, and each passes DRC and LVS in its own configuration. The pictures come from `make layout-plots`. The comparator is drawn in three mirrored rows (input stage, PMOS, latch NMOS) with a common-centroid input pair and its clock inverters and latch tail on the axis, the divider as one interleaved array of 1 um rppd units, and the selector as one row of leaves in an n-well on VREF beside the tap lines, with a row of mirror switches above them, the NMOS pairs of its transmission gates in a row of their own below them, and the two capacitors of its dummy load at the right end.
+The comparator, the divider and the tap selector are drawn by the Magic scripts in layout/, and each passes DRC and LVS in its own configuration. The pictures come from `make layout-plots`. The comparator is drawn in three mirrored rows (input stage, PMOS, latch NMOS) with a common-centroid input pair, its clock inverters and latch tail on the axis, and each sampling switch with its dummy in an n-well of its own on its input, the divider as one interleaved array of 1 um rppd units, and the selector as one row of leaves in an n-well on VREF beside the tap lines, with a row of mirror switches above them, the NMOS pairs of its transmission gates in a row of their own below them, and the two capacitors of its dummy load at the right end.
 
 .. image:: plots/layout_comparator.png
 .. image:: plots/layout_divider.png

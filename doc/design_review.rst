@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases 19 to 23 come from the third review, which covered the margins and power, the CI budget, the drawn power path, the macro cell and the erase variant, cases 24 and 25 are faults of the testbenches themselves, and cases 26 to 28 are faults of the circuits that the closed-loop and trim testbenches showed. Where a fix belongs to work that is not built yet, the last column names the run that will cover it. Cases whose cover is still missed stand on the pending list in signoff/pending.
+The plan of the macro was reviewed before design work by reading and arithmetic, with no simulation. Each finding below is a failing case that the plan had, the fix that the design carries, and the row, bench or run that now covers it. Cases 1 to 12 come from the first review of the plan, cases A1 to A3 from a reading of the first schematic, and cases 13 to 18 from the second review, which covered the drawn core, the model, the logic, the planted faults and the CI time. Cases 19 to 23 come from the third review, which covered the margins and power, the CI budget, the drawn power path, the macro cell and the erase variant, cases 24 and 25 are faults of the testbenches themselves, and cases 26 to 29 are faults of the circuits that the closed-loop and trim testbenches showed. Where a fix belongs to work that is not built yet, the last column names the run that will cover it. Cases whose cover is still missed stand on the pending list in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan of the macro was reviewed before design work by reading and arithmetic,
      - major
      - Leaves run from VREF, and a mirror dummy swings the other way.
      - rows trim_settled_flip, post_trim_high_supply_cold
+   * - 29
+     - Switches with their body on the comparator's supply lagged a falling TAP at ss, -40 C, 1.32 V; loaded valleys fell 12 to 21 mV.
+     - major
+     - Each switch sits with its dummy in a well on its input.
+     - row post_trim_high_supply_cold

@@ -19,19 +19,23 @@ load comparator
 # inverters and both tails sit unmirrored on the axis of the row that they
 # serve, so no clock net crosses a half. The two halves of a differential
 # net meet on Metal4 over a row.
+#
+# The sampling switches and their dummies have their body on their own
+# input, so each pair sits in a well of its own within the PMOS row, 1.8 um
+# clear of the VDD wells on either side.
 
 # Name, type, w, l, left, gate, right, gate side, and axis for a device on
 # the axis; DUM devices are shorted dummies
 set rows {
     {mirror n
         {XCGP n 2 1.5 VSS GP VSS d}
-        {DUMI n 4 0.3 VSS VSS VSS d}
-        {XINP_1 n 4 0.3 DP GP FOOT d}
-        {XINN_1 n 4 0.3 DN GN FOOT d}
-        {XINN_2 n 4 0.3 DN GN FOOT d}
-        {XINP_2 n 4 0.3 DP GP FOOT d}
+        {DUMI n 6 0.3 VSS VSS VSS d}
+        {XINP_1 n 6 0.3 DP GP FOOT d}
+        {XINN_1 n 6 0.3 DN GN FOOT d}
+        {XINN_2 n 6 0.3 DN GN FOOT d}
+        {XINP_2 n 6 0.3 DP GP FOOT d}
         {XCKN n 0.6 0.13 VSS CLK CLKB d axis}
-        {XTAIL n 1.5 0.5 VSS EVAL FOOT d axis}
+        {XTAIL n 2.25 0.5 VSS EVAL FOOT d axis}
         {XEVN n 0.4 0.13 EVAL CLKB VSS u axis}
     }
     {mirror p
@@ -55,8 +59,13 @@ array set partner {DP DN DN DP GP GN GN GP OUTP OUTN OUTN OUTP INP INN INN INP T
 array set crossing_row {DP 1 DN 1 GP 1 GN 1 OUTP 2 OUTN 2}
 array set crossing_shift {DP 0.9 GP -0.9 OUTP 0}
 
+# Devices whose body is not their row's supply, by their left-half name
+array set body {XDMP INP XSAP INP}
+
 set ports {VDD VSS CLK INP INN OUTP OUTN}
 set device_gap -0.2
+# Space between the guard rings of two wells on different nets (NW.b1 1.8 um)
+set well_gap 1.85
 set track_pitch 0.5
 set channel_margin 0.4
 set track_gap 0.4
@@ -89,6 +98,15 @@ proc swap {net} {
         return $partner($net)
     }
     return $net
+}
+
+# The body net of a device, on the right half with its partner net
+proc bulk_of {name type mirrored} {
+    global body
+    if {[info exists body($name)]} {
+        return [expr {$mirrored ? [swap $body($name)] : $body($name)}]
+    }
+    return [expr {$type eq "n" ? "VSS" : "VDD"}]
 }
 
 # Generate one device cell per type and size, and read its terminals
@@ -148,13 +166,28 @@ foreach row $rows {
         lappend placed [list $device $x $row_number 0 C $left $gate $right 0]
         set edge [expr {$x + $half_width + $device_gap}]
     }
+    # The outermost device of each body group ties its ring to a track, and a
+    # change of body leaves the space between two wells.
     set edge [expr {[llength $axis] ? -$total / 2.0 - $device_gap : -$device_gap / 2.0}]
-    set outer [lindex $halves 0]
+    set previous_bulk [bulk_of [lindex $halves end 0] [lindex $halves end 1] 0]
+    if {[llength $axis]} {
+        set previous_bulk [bulk_of [lindex $axis 0 0] [lindex $axis 0 1] 0]
+    } elseif {$previous_bulk ne [swap $previous_bulk]} {
+        error "the two halves of a row without axis devices would share a well on different nets"
+    }
+    set index [llength $halves]
     foreach device [lreverse $halves] {
+        incr index -1
         lassign $device name type w l left gate right side
+        set bulk [bulk_of $name $type 0]
+        if {$bulk ne $previous_bulk} {
+            set edge [expr {$edge + $device_gap - $well_gap}]
+        }
+        set previous_bulk $bulk
         set half_width [lindex [device_cell $type $w $l] 1]
         set x [expr {$edge - $half_width}]
-        set end [expr {$device eq $outer}]
+        set outer_device [lindex $halves [expr {$index - 1}]]
+        set end [expr {$index == 0 || [bulk_of [lindex $outer_device 0] [lindex $outer_device 1] 0] ne $bulk}]
         lappend placed [list $device $x $row_number 0 L $left $gate $right $end]
         lappend placed [list $device [expr {-$x}] $row_number 1 R [swap $left] [swap $gate] [swap $right] $end]
         set edge [expr {$x - $half_width - $device_gap}]
@@ -178,8 +211,8 @@ proc piece_part {net part} {
     return S
 }
 # Terminals on the device's own bulk net are joined to its guard ring on
-# Metal1, and the rings of a row are bridged, so only the end devices of a
-# row take their ring to a track.
+# Metal1, and the rings of neighbours on the same body are bridged, so only
+# the outermost device of each body group takes its ring to a track.
 proc gate_via {name} {
     return [expr {[string match DUM* $name] ? 0 : 100}]
 }
@@ -193,7 +226,7 @@ foreach item $placed {
     set hand [expr {$mirrored ? -1 : 1}]
     set gate_slot [expr {3 * $row + 1 + $flip}]
     set sd_slot [expr {3 * $row + 1 - $flip}]
-    set bulk [expr {$type eq "n" ? "VSS" : "VDD"}]
+    set bulk [bulk_of $name $type $mirrored]
     set via_y [expr {$flip * ($sd_y - $w / 2.0 - 0.25)}]
     set strip_y [expr {$flip * $sd_y}]
     set ring_y [expr {$half_height - 0.46}]
@@ -211,7 +244,7 @@ foreach item $placed {
         lappend terminals [list $row $gate_slot $gate [piece_part $gate $part] $x [expr {$flip * $gate_y}] gate 0]
     }
     if {$end} {
-        lappend terminals [list $row $sd_slot $bulk S [expr {$x - $hand * ($half_width - 0.46)}] [expr {-$flip * $ring_y}] tie 0]
+        lappend terminals [list $row $sd_slot $bulk [piece_part $bulk $part] [expr {$x - $hand * ($half_width - 0.46)}] [expr {-$flip * $ring_y}] tie 0]
     }
     if {$part ne "C"} {
         foreach net [list $left $right $gate $bulk] {
@@ -329,7 +362,11 @@ foreach key [array names piece_x] {
             lappend xs [lindex $spine($net,$name) 0]
         }
     }
-    set span($key) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]]
+    # A piece with one strap alone still gets 0.8 um of track (M3.d, 0.144 um2)
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set short [expr {max(0.0, 0.8 - ($right - $left)) / 2.0}]
+    set span($key) [list [snap [expr {$left - $short}]] [snap [expr {$right + $short}]]]
 }
 set items {}
 foreach key [array names span] {
@@ -408,12 +445,13 @@ foreach item $placed {
     getcell $cell child 0 0 parent [snap $x]um $row_y($row)um $orientation
     if {$type eq "p"} {
         set half_width [lindex [device_cell $type $w $l] 1]
-        lappend well($row) [expr {$x - $half_width}] [expr {$x + $half_width}]
+        lappend well($row) [list [expr {$x - $half_width}] [expr {$x + $half_width}] [bulk_of $name $type $mirrored]]
     }
 }
 select clear
 
-# Merge the wells of each PMOS row, because separate wells would need 0.62 um between them
+# Merge the wells of neighbours on the same body in each PMOS row, because
+# separate wells would need 0.62 um between them
 foreach row [array names well] {
     set half 0.0
     foreach item $placed {
@@ -423,8 +461,20 @@ foreach row [array names well] {
             set half [expr {max($half, [lindex [device_cell $type $w $l] 2])}]
         }
     }
-    rect nwell [tcl::mathfunc::min {*}$well($row)] [expr {$row_y($row) - $half}] \
-        [tcl::mathfunc::max {*}$well($row)] [expr {$row_y($row) + $half}]
+    set runs {}
+    foreach piece [lsort -real -index 0 $well($row)] {
+        lassign $piece left right bulk
+        lassign [lindex $runs end] run_left run_right run_bulk
+        if {[llength $runs] && $bulk eq $run_bulk && $left < $run_right + 0.62} {
+            lset runs end [list $run_left [expr {max($run_right, $right)}] $bulk]
+        } else {
+            lappend runs $piece
+        }
+    }
+    foreach run $runs {
+        lassign $run left right
+        rect nwell $left [expr {$row_y($row) - $half}] $right [expr {$row_y($row) + $half}]
+    }
 }
 
 # Join bulk terminals to their rings, and bridge the rings of each row
@@ -435,17 +485,20 @@ foreach link $ring_links {
 for {set row 0} {$row < $row_count} {incr row} {
     set edges {}
     foreach item $placed {
-        lassign $item device x item_row
+        lassign $item device x item_row mirrored
         lassign $device name type w l
         if {$item_row == $row} {
             set half_width [lindex [device_cell $type $w $l] 1]
-            lappend edges [list $x [expr {$half_width - 0.46}]]
+            lappend edges [list $x [expr {$half_width - 0.46}] [bulk_of $name $type $mirrored]]
         }
     }
     set edges [lsort -real -index 0 $edges]
     for {set index 1} {$index < [llength $edges]} {incr index} {
-        lassign [lindex $edges [expr {$index - 1}]] left_x left_bar
-        lassign [lindex $edges $index] right_x right_bar
+        lassign [lindex $edges [expr {$index - 1}]] left_x left_bar left_bulk
+        lassign [lindex $edges $index] right_x right_bar right_bulk
+        if {$left_bulk ne $right_bulk} {
+            continue
+        }
         rect metal1 [expr {$left_x + $left_bar}] [expr {$row_y($row) - 0.15}] \
             [expr {$right_x - $right_bar}] [expr {$row_y($row) + 0.15}]
     }

@@ -15,6 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 STDCELL = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+WELLS = os.path.join(ROOT, "benches", "include", "comparator_wells.sp")
 CELLS = ("pump", "comparator", "divider", "tap_selector", "skip_driver")
 MODEL = [os.path.join(ROOT, "model", name) for name in ("chargepump_model_tb.sv", "chargepump_model.sv")]
 
@@ -330,6 +331,8 @@ XLOW low vdd 0 sg13g2_tielo
 Vrefsrc refsrc 0 {{vref}}
 Rref refsrc vrefin 10k
 XCMP vdd 0 low vrefin tap outp outn comparator
+.include {WELLS}
+XWELLS vrefin tap 0 comparator_wells
 
 .control
 save i(vfly1) i(vfly2) i(vfly3) i(vload) i(vcore)

@@ -69,3 +69,5 @@ typical    0.97           0                0.12      15.0     3.3
 slow_cold  1.28           0                0.04      11.8     3.4
 fast_hot   0.82           0                0.13      19.0     3.2
 ========== ============== ================ ========= ======== ===========
+
+The input pair was later made 24 um wide with a 2.25 um tail, and the sampling switches moved into wells on their own inputs; see "Sampled gates fell behind TAP at slow, cold devices and 1.32 V" for the figures of that comparator.

@@ -18,3 +18,5 @@ The input devices were doubled in width to 16 um (4 fingers of 4 um by 0.3 um, 4
 On the drawn comparator, extracted with capacitance only, the row gives 2.76 mV over its 10 fixed-seed samples at typical, with offsets from -6.09 to +3.15 mV (`signoff sim signoff/chargepump.toml comparator --corner typical`, 11 runs in 476 s of CPU time). The extracted netlist renumbers the devices, so these are again a fresh set of samples. At the output the comparator's share of the pre-trim sigma is five times its input offset, about 14 mV.
 
 The ramp now spans +15 mV to -15 mV and back, still at 0.5 mV per cycle, so the offset run simulates 1.4 us in place of 2.2 us and one run of the testbench takes about 36 s in place of 44 s. The first decision judged on the ramp lies 2.5 mV inside its end, so offsets between about -12 and +12 mV are found. With ten fixed-seed samples on the extracted comparator, the offsets lay between -6.3 and +3.6 mV at typical, slow_cold and fast_hot, and no sample printed 99.
+
+The input pair was later made 24 um wide with a 2.25 um tail, and the sampling switches moved into wells on their own inputs; see "Sampled gates fell behind TAP at slow, cold devices and 1.32 V" for the figures of that comparator.

@@ -176,3 +176,5 @@ model agreement at typical                1.019 mV       1.10 mV
 The benches and corners are those of attempt 2. The offsets lay between -8.3 and +6.0 mV. The model bench gave an offset of 0.80 mV and a delay of 1.42 ns at typical. The comparator testbench gave 0 wrong decisions and 25.8, 21.4 and 31.5 uA at typical, slow_cold and fast_hot, with a kick on INN of 9.1, 5.1 and 12.9 mV.
 
 Note that the offset sigma rose by about 1 mV at every corner and now stays within 0.21 mV of its 4 mV row at fast_hot. The part of it that comes from the series PMOS, which now carry the tail's current through TOP, has not been split yet. The comparator draws 9.8 uA more than its 15 uA row, and the supply row of at most 150 uA is missed by 2.41 uA.
+
+The input pair was later made 24 um wide with a 2.25 um tail, and the sampling switches moved into wells on their own inputs; see "Sampled gates fell behind TAP at slow, cold devices and 1.32 V" for the figures of that comparator.

@@ -187,7 +187,7 @@ The testbenches, the real-number model and its trim, the controller's testbench,
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply. Inside the macro the pump, the driver and the comparator have straps of their own, which the supply ring joins; the efficiency testbench feeds them apart. |
 | CLK | input | 100 MHz clock |
-| VREF | input | 0.600 V reference of the comparator, which also holds the tap selector's n-well and off gates |
+| VREF | input | 0.600 V reference of the comparator, which also holds the tap selector's n-well and off gates and the n-well of the comparator's sampling switch on this input |
 | EN | input | runs the regulator |
 | TEST | input | test mode: pump idle, controller clock running, overrides EN |
 | RST_N | input | clears the search and DONE; a search starts when it rises with TEST high |
