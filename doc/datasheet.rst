@@ -149,7 +149,7 @@ Corners
 Results
 -------
 
-The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit 8f3825c on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The three missed rows of that run, the comparator's supply current and the supply current at 20 uA against the project's rows and the post-trim valley error at ss, 1.32 V and -40 C, stand in signoff/pending (see Known shortfalls). "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
+The table is spec/table.md of the whole sign-off run (`signoff run signoff/chargepump.toml`) in the CI run of commit dd98781 on this machine (8 cores), with ten fixed-seed mismatch samples for the trim and sigma rows. The two missed rows of that run, the comparator's supply current and the supply current at 20 uA, are the project's own and stand in signoff/pending (see Known shortfalls). "Where" names the corner and sample of the worst value. In the Netlist column, "extracted core" is the whole macro with the drawn blocks extracted and the pump and skip_driver as schematics, "extracted block" a block testbench on its drawn block, and "schematic" a block testbench on hand-written SPICE.
 
 .. results table: begin
 
@@ -165,70 +165,70 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - Status
    * - Post-trim valley error, each sample trimmed at typical and 27 C, at 40 uA and at no load
      - at least -50, at most 50
-     - -35.796
+     - -28.548
      - mV
-     - slow_cold iload=4e-05 sample 10
+     - slow_cold iload=4e-05 sample 2
      - extracted core
      - met
    * - Pre-trim valley sigma with the untrimmed code at 40 uA
      - at most 35
-     - 10.032
+     - 14.685
      - mV
      - typical iload=4e-05, sigma of 10 samples
      - extracted core
      - met
    * - Peak-to-peak output ripple at 1.32 V and 40 uA
      - at most 200
-     - 147.64
+     - 104.92
      - mV
      - slow_cold iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Time from enable until the valley stays within 50 mV of its final value, 1.08 V, -40 C, 40 uA
      - at most 3
-     - 1.2471
+     - 1.1671
      - us
      - slow_cold iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Valley change for a load step from 0 to 40 uA
      - at least -40, at most 40
-     - -36.437
+     - -28.012
      - mV
-     - slow_cold iload=4e-05
+     - fast_hot iload=4e-05
      - extracted core
      - met
    * - Supply current with a 20 uA load
      - at most 300
-     - 152.67
+     - 156.31
      - uA
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, typical corner
      - at least 2.95, at most 3.05
-     - 2.9824
+     - 2.9823
      - V
      - typical iload=2e-05
      - extracted core
      - met
    * - Steady valley with the untrimmed code at 20 uA, every corner
      - at least 2.95, at most 3.05
-     - 2.9812
+     - 2.9823
      - V
-     - slow_cold iload=2e-05
+     - typical iload=2e-05
      - extracted core
      - met
    * - Forced-output level at which the comparator flips with the code that the controller found, minus 3.000 V
      - at least -15, at most 15
-     - 9.581
+     - 8.579
      - mV
      - typical
      - extracted core
      - met
    * - Model mean output minus transistor mean output at 20 uA
      - at least -25, at most 25
-     - 2.817
+     - -0.212
      - mV
      - typical iload=2e-05
      - model and extracted core
@@ -277,77 +277,77 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Efficiency at 40 uA, typical corner
      - at least 45
-     - 38.662
+     - 37.716
      - %
      - typical iload=4e-05
      - extracted core
      - missed (stretch)
    * - Valley change across the supply range 1.08 to 1.32 V at 20 uA
      - at least -20, at most 20
-     - -17.252
+     - -3.321
      - mV
-     - slow_cold iload=2e-05
+     - fast_hot iload=2e-05
      - extracted core
      - met (stretch)
    * - Steady valley with the untrimmed code at 20 uA after the supply steps to 1.32 V within the run
      - at least 2.95, at most 3.05
-     - 2.9647
+     - 2.9811
      - V
      - slow_cold iload=2e-05
      - extracted core
      - met
    * - Lowest valley after the supply steps from 1.08 to 1.32 V in 100 ns, minus the low-supply valley, at 20 uA
      - at least -50, at most 50
-     - -17.948
+     - -6.058
      - mV
-     - slow_cold iload=2e-05
+     - fast_hot iload=2e-05
      - extracted core
      - met
    * - Last minus first valley of the no-load window before the load step
      - at least -5, at most 5
-     - -1.613
+     - -1.652
      - mV
-     - slow_cold iload=4e-05
+     - fast_hot iload=4e-05
      - extracted core
      - met
    * - Flip level of the code that the search found, held with settled taps on a slow ramp of the forced output, minus 3.000 V, every sample
      - at least 0, at most 15
-     - 13.275
+     - 0.281
      - mV
-     - typical iload=4e-05 sample 4
+     - typical iload=4e-05 sample 2
      - extracted core
      - met
    * - Post-trim valley error at ss, 1.32 V and -40 C, each sample trimmed at typical and 27 C, at 40 uA and at no load
      - at least -50, at most 50
-     - -56.887
+     - -28.826
      - mV
-     - slow_cold iload=4e-05 sample 10
+     - slow_cold iload=4e-05 sample 6
      - extracted core
-     - missed
+     - met
    * - Load sink current minus its setting, the regulation testbench at 20 uA
      - at least -2, at most 2
-     - 0.0426
+     - 0.04275
      - %
      - fast_hot iload=2e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the ripple testbench at 1.32 V and 40 uA
      - at least -2, at most 2
-     - 0.019475
+     - 0.019525
      - %
      - fast_hot iload=4e-05 vdd=1.32
      - extracted core
      - met
    * - Load sink current minus its setting, the settle testbench's final window at 1.08 V, -40 C and 40 uA
      - at least -2, at most 2
-     - 0.021225
+     - 0.023625
      - %
      - fast_hot iload=4e-05 temp=-40 vdd=1.08
      - extracted core
      - met
    * - Load sink current minus its setting, the load_step testbench's loaded window at 40 uA
      - at least -2, at most 2
-     - 0.017875
+     - 0.017925
      - %
      - fast_hot iload=4e-05
      - extracted core
@@ -361,35 +361,35 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Load sink current minus its setting, the efficiency testbench at 40 uA
      - at least -2, at most 2
-     - 0.014875
+     - 0.0155
      - %
      - typical iload=4e-05
      - extracted core
      - met
    * - Comparator strap current in the efficiency testbench at 40 uA, extracted core
      - at most 15
-     - 24.669
+     - 28.188
      - uA
      - typical iload=4e-05
      - extracted core
      - missed
    * - Supply current with a 20 uA load, within the power budget of the efficiency row
      - at most 150
-     - 152.67
+     - 156.31
      - uA
      - typical iload=2e-05
      - extracted core
      - missed
    * - Load sink current minus its setting, the line testbench's low-supply window at 20 uA
      - at least -2, at most 2
-     - 0.0417
+     - 0.04175
      - %
      - fast_hot iload=2e-05
      - extracted core
      - met
    * - Load sink current minus its setting, the trim testbench's loaded window at 40 uA, every sample
      - at least -2, at most 2
-     - -0.3851
+     - -0.3895
      - %
      - typical iload=4e-05 sample 3
      - extracted core
@@ -487,7 +487,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Time from CMPCLK rising to a resolved 1 mV decision
      - at most 2.5
-     - 2.4906
+     - 2.1455
      - ns
      - slow_cold
      - extracted block
@@ -501,7 +501,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp
      - at most 4
-     - 3.6223
+     - 2.7681
      - mV
      - typical, sigma of 10 samples
      - extracted block
@@ -522,14 +522,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Lag of the tap behind a 1.64 mV/ns output ramp, worst code
      - at least -1, at most 1
-     - -0.6447
+     - 0.8075
      - ns
-     - fast_hot
+     - slow_cold
      - extracted block
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone
      - at most 3
-     - 1.899
+     - 1.8991
      - mV
      - typical, sigma of 10 samples
      - extracted block
@@ -543,14 +543,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, slow_cold
      - at most 4
-     - 3.3112
+     - 3.4296
      - mV
      - slow_cold, sigma of 10 samples
      - extracted block
      - met
    * - Comparator offset sigma at the input, INP minus INN at the flip of a 0.5 mV per cycle ramp, fast_hot
      - at most 4
-     - 3.7872
+     - 2.9024
      - mV
      - fast_hot, sigma of 10 samples
      - extracted block
@@ -564,16 +564,16 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Sigma of the code-8 threshold at the output from divider mismatch alone, fast_hot
      - at most 3
-     - 1.8927
+     - 1.8905
      - mV
      - fast_hot, sigma of 10 samples
      - extracted block
      - met
    * - Comparator offset of each mismatch sample, INP minus INN at the flip of a 0.5 mV per cycle ramp
      - at least -12, at most 12
-     - -8.2612
+     - -5.2044
      - mV
-     - slow_cold sample 6
+     - fast_hot sample 9
      - extracted block
      - met
    * - Code-8 threshold at the output of each mismatch sample, from divider mismatch alone
@@ -613,21 +613,21 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model output capacitance, the 30 pF cap_cmim load, the divider's speed-up capacitors, the idle pump and the wire
      - at least 27, at most 35
-     - 34.165
+     - 34.166
      - pF
      - slow_cold iload=2e-05
      - model and extracted core
      - met
    * - Model comparator offset, INP minus INN at the flip, nominal devices
      - at least -3, at most 3
-     - 0.8002
+     - 1.3779
      - mV
      - typical iload=2e-05
      - model and extracted core
      - met
    * - Model comparator delay, from its clock rising to a resolved 1 mV decision
      - at most 2.5
-     - 2.4906
+     - 2.1455
      - ns
      - slow_cold iload=2e-05
      - model and extracted core
@@ -732,7 +732,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Model threshold of code 13, the output level at which tap 13 equals VREF
      - at least 3.056, at most 3.086
-     - 3.0705
+     - 3.0706
      - V
      - fast_hot iload=2e-05
      - model and extracted core
@@ -753,14 +753,14 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
      - met
    * - Comparator decision noise at its input, the sampled kT/C of the pair's gates and the pair's noise over its integration time, estimate from .noise
      - at most 500
-     - 422.56
+     - 385.55
      - uV
      - typical
      - extracted block
      - met
    * - Noise at TAP from the divider and the selector at code 8, as the comparator's gate holds it through its sampling switch, estimate from .noise
      - at most 200
-     - 95.229
+     - 113.58
      - uV
      - typical
      - extracted block
@@ -771,7 +771,7 @@ The table is spec/table.md of the whole sign-off run (`signoff run signoff/charg
 Pre-trim and post-trim figures
 ------------------------------
 
-The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit 8f3825c on the extracted core, which draws the same mismatch in the search, the flip run and the checks.
+The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated separately. Both come from the trim bench of the CI run of commit dd98781 on the extracted core, which draws the same mismatch in the search, the flip run and the checks.
 
 .. list-table::
    :header-rows: 1
@@ -780,32 +780,32 @@ The untrimmed part (TRIM 0000, centre code 8) and the trimmed part are stated se
      - Value
      - Source
    * - Pre-trim valley sigma at 40 uA, typical
-     - 10.0 mV (limit 35 mV)
+     - 14.7 mV (limit 35 mV)
      - trim bench, 10 samples, extracted core
    * - Pre-trim valley range at 40 uA, typical
-     - 2963.6 to 2996.5 mV
+     - 2957.8 to 3008.4 mV
      - trim bench, 10 samples, extracted core
    * - Post-trim valley error, worst single valley of a window
-     - -35.8 to +19.0 mV (limit +-50 mV)
+     - -28.5 to +21.0 mV (limit +-50 mV)
      - trim bench, 10 samples at each of three corners, no load and 40 uA, extracted core
    * - Post-trim valley error at ss, 1.32 V and -40 C
-     - -56.9 to +16.2 mV (limit +-50 mV, missed by sample 10)
+     - -28.8 to +13.5 mV (limit +-50 mV)
      - trim bench at slow_cold with its check at 1.32 V, 10 samples, no load and 40 uA, extracted core
    * - Threshold of the found code with settled taps minus 3.000 V
-     - +3.3 to +13.3 mV (limit 0 to +15 mV)
+     - +0.3 to +13.3 mV (limit 0 to +15 mV)
      - trim bench's flip run, typical, 10 samples, extracted core
    * - Untrimmed valley at 20 uA
-     - 2.981 to 2.982 V
+     - 2.982 to 2.985 V
      - regulation bench, three corners, nominal devices, extracted core
    * - Flip level of the found code minus 3.000 V, ramp after the search in d_cosim
-     - +9.6 mV (limit +-15 mV)
+     - +8.6 mV (limit +-15 mV)
      - cosim bench, typical, nominal devices, extracted core
 
 The search returns the smallest code whose threshold is at or above 3.000 V, and the code step is 14.2 to 14.6 mV, so the trimmed threshold lies 0 to 14.6 mV above 3.000 V. The trim bench checks this for each sample: its flip run holds the found code with settled taps and ramps the forced output down through the threshold, which it finds to 0.5 mV. The valley then sits below the threshold by the loop latency, more at 40 uA than at no load. Each code change of the search moves TAP to another tap, and the string must charge TAP's load by the step. A mirror switch in each leaf moves a dummy load of the same size the other way on the mirror tap, so the tap string keeps its charge and every bit is decided on taps within about 0.3 mV of their settled level at the output (see the failure note on the trim search in doc/failures).
 
 The trim check runs loaded first, from 0.15 to 0.45 us, and its no-load figure is the first valley at or after 0.48 us, after which the run halts. The tap string is still relaxing from the start of the run in the loaded window, with a time constant of about 0.5 us, so the loaded valleys there read up to 8 mV lower than after 2 us (typical, nominal devices, a 2 us scratch run of the check deck). The loaded post-trim figures are therefore conservative by up to that amount.
 
-The pre-trim sigma split by device family as follows on the design before the present selector, comparator and pump output stage (`make sigma-study`, ten fixed seeds for each family, untrimmed check at typical on the extracted core, each family drawn alone). The study has not been run again on the present design, whose pre-trim sigma is 17.6 mV.
+The pre-trim sigma split by device family as follows on the design before the present selector, comparator and pump output stage (`make sigma-study`, ten fixed seeds for each family, untrimmed check at typical on the extracted core, each family drawn alone). The study has not been run again on the present design, whose pre-trim sigma is 14.7 mV.
 
 .. list-table::
    :header-rows: 1
@@ -836,34 +836,34 @@ The search decides each bit of the code on one comparison, and ngspice's devices
      - slow_cold
      - Row
    * - Comparator decision noise at its input (comparator_noise)
-     - 423 uV
-     - 380 uV
+     - 386 uV
+     - 350 uV
      - at most 500 uV
    * - of which the sampled charge on the pair's gates
-     - 394 uV
-     - 365 uV
+     - 362 uV
+     - 337 uV
      -
    * - of which the pair's noise over its integration time
-     - 152 uV
-     - 108 uV
+     - 131 uV
+     - 93 uV
      -
    * - Integration time, EVAL rising to the latch letting go
-     - 0.70 ns
-     - 1.07 ns
+     - 0.62 ns
+     - 0.94 ns
      -
    * - Noise at TAP at code 8, as the comparator's gate holds it (tap_noise)
-     - 94.8 uV
-     - 63.3 uV
+     - 113.6 uV
+     - 89.7 uV
      - at most 200 uV
 
-The comparator samples its inputs onto the pair's gates in reset, so the first term is the sampling switch's kT/C, taken as pi/2 times the low-frequency density of the gate difference times its corner frequency. The second term is the input-referred density of the pair in the integrating state (gates held, EVAL high), weighted by the sinc squared of an integrator over the integration time that the testbench's own transient measures at 1 mV of input. The TAP figure integrates the noise of the divider and the selector at code 8, with the output forced at 3.0 V through 100 Ohm, weighted by the transfer from TAP to the comparator's gate, whose sampling switch ends the band near 100 MHz. Before that figure is trusted, the testbench checks that a lone rppd resistor of the divider's top unit makes 4kTR (ratio 1.000 at both corners). In quadrature the two add to 433 uV at typical, below a sixth of the code step at the comparator's input (2.9 mV there, so 480 uV), which is what the comparator's row of 500 uV stands for. The figures come from the CI run named in the Results section.
+The comparator samples its inputs onto the pair's gates in reset, so the first term is the sampling switch's kT/C, taken as pi/2 times the low-frequency density of the gate difference times its corner frequency. The second term is the input-referred density of the pair in the integrating state (gates held, EVAL high), weighted by the sinc squared of an integrator over the integration time that the testbench's own transient measures at 1 mV of input. The TAP figure integrates the noise of the divider and the selector at code 8, with the output forced at 3.0 V through 100 Ohm, weighted by the transfer from TAP to the comparator's gate, whose sampling switch ends the band near 100 MHz. Before that figure is trusted, the testbench checks that a lone rppd resistor of the divider's top unit makes 4kTR (ratio 1.000 at both corners). In quadrature the two add to 402 uV at typical, below a sixth of the code step at the comparator's input (2.9 mV there, so 480 uV), which is what the comparator's row of 500 uV stands for. The figures come from the CI run named in the Results section.
 
 The model trim (``make model-trim``, sweeps/model_trim.rst) draws a Gaussian noise of that sum at each decision of a second search of every instance, and records how often the code differs from the noiseless search.
 
 Supply current and efficiency
 -----------------------------
 
-The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency testbench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit 8f3825c at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us, with the cascoded load sink drawing 40.006 uA.
+The specification states the efficiency at 40 uA and the line regulation as stretch rows, which are printed and gate nothing. The efficiency testbench feeds the pump, the skip_driver, the comparator and the rest of the macro (divider, selector, controller buffers) from straps of their own, so the supply current splits by block. All figures below come from the CI run of commit dd98781 at typical, on the extracted core, untrimmed code, in the window from 0.4 to 1.4 us, with the cascoded load sink drawing 40.006 uA.
 
 .. list-table::
    :header-rows: 1
@@ -873,19 +873,19 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - Limit
      - Source
    * - Efficiency at 40 uA (stretch)
-     - 38.7 %
+     - 37.7 %
      - at least 45 %, missed
      - efficiency testbench
    * - Valley change from 1.08 to 1.32 V at 20 uA (stretch)
-     - -17.3 mV at slow_cold, -1.8 mV at typical, -4.7 mV at fast_hot
+     - -0.6 mV at slow_cold, +0.4 mV at typical, -3.3 mV at fast_hot
      - within +-20 mV, met
      - line testbench
    * - Supply current at 20 uA
-     - 152.7 uA
+     - 156.3 uA
      - at most 300 uA, met; at most 150 uA (supply_current_budget), missed
      - supply testbench
    * - Comparator strap at 40 uA
-     - 24.7 uA
+     - 28.2 uA
      - at most 15 uA (comparator_supply), missed
      - efficiency testbench
 
@@ -896,25 +896,25 @@ The specification states the efficiency at 40 uA and the line regulation as stre
      - Supply current
      - Budget for 45 %
    * - pump
-     - 47.4 uA, 3.3 uA above load and divider
+     - 48.0 uA, 4.0 uA above load and divider
      - 6 uA above load and divider
    * - skip_driver (CK1 and CK2 drivers, skip latch)
-     - 185.9 uA, 53.8 uA above 3 x (load + divider)
+     - 187.9 uA, 55.7 uA above 3 x (load + divider)
      - 23 uA above 3 x (load + divider)
    * - comparator
-     - 24.7 uA
+     - 28.2 uA
      - 15 uA
    * - rest (divider, selector, buffers)
      - 1.2 uA
      - 1.2 uA
    * - whole macro
-     - 259.2 uA
+     - 265.3 uA
      - 222 uA
    * - divider (from a copy of the extracted divider held at VOUT)
-     - 4.03 uA
+     - 4.04 uA
      -
 
-The efficiency counts the power that VOUT delivers into the load sink. The skip_driver's share holds the charge that CK1 and CK2 push into the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics, the CTM gate charge and the driver's own gate and junction charge. Its excess over three times the load and divider current grows with the number of pump cycles. About 21 uA of it is the driver's own chains, which cannot narrow while the pump's output resistance at slow_cold depends on their edges, and most of the rest is the pump's CTM gate charge and bottom plates. The comparator's current goes mostly into its first-stage outputs DP and DN and their drawn wiring. The failure notes on the efficiency budget and on the comparator's supply current give the attempts.
+The efficiency counts the power that VOUT delivers into the load sink. The skip_driver's share holds the charge that CK1 and CK2 push into the flying capacitors, which is part of the pumped charge, together with the bottom-plate parasitics, the CTM gate charge and the driver's own gate and junction charge. Its excess over three times the load and divider current grows with the number of pump cycles. About 21 uA of it is the driver's own chains, which cannot narrow while the pump's output resistance at slow_cold depends on their edges, and most of the rest is the pump's CTM gate charge and bottom plates. The comparator's current goes mostly into its first-stage outputs DP and DN and their drawn wiring, and its 24 um input pair adds to it. The failure notes on the efficiency budget and on the comparator's supply current give the attempts.
 
 Real-number model
 -----------------
@@ -949,25 +949,25 @@ model/chargepump_model.sv is the macro's real-number SystemVerilog model for sys
      - 34.17 pF
      - 28.05 pF
    * - comparator offset, nominal devices
-     - 0.80 mV
-     - -0.11 mV
-     - 0.69 mV
+     - 1.38 mV
+     - 0.92 mV
+     - 0.46 mV
    * - comparator delay
-     - 1.42 ns
-     - 2.49 ns
-     - 1.16 ns
+     - 1.50 ns
+     - 2.15 ns
+     - 1.12 ns
    * - divider current
      - 4.05 uA
      - 3.72 uA
      - 4.45 uA
    * - threshold of code 0, 8 and 15
-     - 2.8839, 3.0002, 3.0996 V
-     - 2.8841, 3.0002, 3.0995 V
+     - 2.8839, 3.0001, 3.0996 V
+     - 2.8841, 3.0002, 3.0994 V
      - 2.8874, 3.0006, 3.0988 V
 
-The figures come from the model bench of the CI run of commit 8f3825c (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 2.82 mV above that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). In the CI run of commit 60aad33, before the selector's leaves moved to VREF, it lay 1.07 mV below, and with the earlier load sink of the testbench 3.87 mV above (CI run of commit c14ef5b).
+The figures come from the model bench of the CI run of commit dd98781 (pump and skip_driver schematics, comparator, divider and selector extracted). V_OC and R_OUT are the line through the pump's output current at 2.9 and 3.1 V, so V_OC lies above the pump's own open-circuit level and R_OUT is the slope at the regulated level. At typical and 20 uA the model's mean output lies 0.21 mV below that of the transistor macro over 0.4 to 1.4 us (row model_agreement, at most 25 mV either way). In the CI run of commit 8f3825c, before the comparator's switches moved into wells on their inputs, it lay 2.82 mV above, in the CI run of commit 60aad33, before the selector's leaves moved to VREF, 1.07 mV below, and with the earlier load sink of the testbench 3.87 mV above (CI run of commit c14ef5b).
 
-The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit 8f3825c. Each instance draws its offset and threshold at typical from those samples (sigma 3.62 mV at the comparator's input, 1.90 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
+The model's trim of 500 instances (`make model-trim`, generated report sweeps/model_trim.rst) reads every block figure above and the ten fixed-seed samples of the comparator's offset and of the divider's code-8 threshold at each corner from the values of the CI run of commit dd98781. Each instance draws its offset and threshold at typical from those samples (sigma 2.77 mV at the comparator's input, 1.90 mV at the output) and a shift from typical to each corner from the samples' own shifts, is trimmed at typical by the controller RTL in test mode, and then regulates with its fused code at each corner, at no load and at 40 uA, for 3 us. The error is the valley furthest from 3.000 V in the last 2 us. All figures of this table come from the real-number model:
 
 .. list-table::
    :header-rows: 1
@@ -981,34 +981,34 @@ The model's trim of 500 instances (`make model-trim`, generated report sweeps/mo
      - no load
      - +5.7 mV
      - 4.4 mV
-     - -2.2 to +13.6 mV
+     - -2.2 to +13.4 mV
    * - typical
      - 40 uA
      - -12.3 mV
-     - 8.1 mV
-     - -21.6 to +4.3 mV
+     - 8.2 mV
+     - -21.3 to +4.3 mV
    * - slow_cold
      - no load
-     - +11.5 mV
-     - 6.8 mV
-     - -10.4 to +28.7 mV
+     - +5.2 mV
+     - 7.1 mV
+     - -20.8 to +27.2 mV
    * - slow_cold
      - 40 uA
-     - -1.2 mV
-     - 9.5 mV
-     - -28.1 to +22.3 mV
+     - -8.6 mV
+     - 10.3 mV
+     - -38.9 to +21.2 mV
    * - fast_hot
      - no load
-     - +4.6 mV
-     - 6.7 mV
-     - -13.9 to +23.9 mV
+     - +11.8 mV
+     - 5.5 mV
+     - -4.8 to +24.9 mV
    * - fast_hot
      - 40 uA
-     - -16.8 mV
-     - 8.3 mV
-     - -35.9 to +17.4 mV
+     - -6.0 mV
+     - 11.8 mV
+     - -25.7 to +17.6 mV
 
-No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). The model decides every bit of the search on settled taps, and the transistors' search now does too, within about 0.3 mV at the output, so both find the smallest code whose threshold is at or above 3.000 V. The trim testbench on the transistors gives -35.8 to +19.0 mV at the three corners over its ten samples. A second search of every instance with a Gaussian decision noise of 433 uV at the comparator's input (the two noise rows at typical) found another code in 61 of the 500 instances, 27 one code lower and 34 one code higher, and with the noisy code no instance lies outside +-50 mV either (sweeps/model_trim.rst).
+No instance lies outside +-50 mV at any corner and load (0 of 3000 checks). The model decides every bit of the search on settled taps, and the transistors' search now does too, within about 0.3 mV at the output, so both find the smallest code whose threshold is at or above 3.000 V. The trim testbench on the transistors gives -28.5 to +21.0 mV at the three corners over its ten samples. A second search of every instance with a Gaussian decision noise of 402 uV at the comparator's input (the two noise rows at typical) found another code in 56 of the 500 instances, 30 one code lower and 26 one code higher, and with the noisy code no instance lies outside +-50 mV either (sweeps/model_trim.rst).
 
 Controller
 ----------
@@ -1038,16 +1038,15 @@ The slack figures come from the routed database of the same CI run, with wires e
 Known shortfalls
 ----------------
 
-- The efficiency at 40 uA is 38.7 % against the 45 % stretch row, the comparator draws 24.7 uA against its share of 15 uA, and the supply current at 20 uA is 152.7 uA against the project's row of 150 uA (see Supply current and efficiency). The last two stand in signoff/pending.
-- At ss, 1.32 V and -40 C, a crossing of the specification's ranges, sample 10 lies at -56.9 mV after trim at 40 uA with the right code (row post_trim_high_supply_cold, +-50 mV), and the other nine at -49.9 mV or above. From 1.08 to 1.32 V at ss and -40 C the loaded valleys of every sample fall by 12 to 21 mV. The row stands in signoff/pending.
-- At four crossings of the specification's ranges the pump's open-circuit output is 3.843 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.75 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic (``signoff sim sweeps/crossings.toml pump``). These stand in signoff/pending. Six resized pumps met both and were withdrawn for the closed loop (see the note on the crossings in doc/failures). sweeps/crossings.rst still holds the last whole sweep, made with the earlier output stage and selector.
-- Several rows are met with little margin in the CI run of commit 8f3825c: the load step at -36.4 mV (slow_cold, row +-40 mV), the comparator's resolution at 2.49 ns (slow_cold, row 2.5 ns), its offset sigma at 3.79 mV (fast_hot, row 4 mV) and the pump's open-circuit output at 3.903 V (slow_cold, row 3.9 V).
+- The efficiency at 40 uA is 37.7 % against the 45 % stretch row, the comparator draws 28.2 uA against its share of 15 uA, and the supply current at 20 uA is 156.3 uA against the project's row of 150 uA (see Supply current and efficiency). The last two stand in signoff/pending.
+- At four crossings of the specification's ranges the pump's open-circuit output is 3.843 V at ff, 1.08 V and 85 C (row 3.9 V), and its output resistance 13.75 kOhm at ss MOS with bcs capacitors (row 12 kOhm), pump testbench on the schematic (``signoff sim sweeps/crossings.toml pump``). These stand in signoff/pending. Six resized pumps met both and were withdrawn for the closed loop (see the note on the crossings in doc/failures). sweeps/crossings.rst still holds the last whole sweep, made with the earlier output stage, selector and comparator; the present comparator and divider at the four crossings give a resolution time of at most 2.15 ns and a tap lag within -0.51 and +0.81 ns (``signoff sim sweeps/crossings.toml comparator divider``, extracted blocks).
+- Several rows are met with little margin in the CI run of commit dd98781: the flip levels of the found codes of samples 2 and 6 at +0.28 mV (row 0 to 15 mV, each figure known to 0.5 mV), the tap lag at 0.81 ns (slow_cold, row +-1 ns), the comparator's offset sigma at 3.43 mV (slow_cold, row 4 mV, ten samples whose sigma is known to about 23 %) and the pump's open-circuit output at 3.903 V (slow_cold, row 3.9 V).
 - The kit's isolbox stops the pump's start-up transient at fast_hot, so the pump models each isolation box by its junction capacitance.
 
 Plots
 -----
 
-Every plot below comes from the waveforms and values of the CI run of commit 8f3825c on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
+Every plot below comes from the waveforms and values of the CI run of commit dd98781 on the extracted core, drawn by scripts/plot_datasheet.py, except the model's distribution, which `make model-trim` draws from the same run's values.
 
 .. image:: plots/regulation_corners.png
 .. image:: plots/settle_slow_cold.png

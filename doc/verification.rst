@@ -58,17 +58,17 @@ At typical the bench also runs benches/regulation.sp (untrimmed code, 20 uA, sta
 
    signoff sim signoff/chargepump.toml model --corner typical --samples 0 -j 1
 
-The datasheet's table holds the figures of the model bench in the CI run of commit 8f3825c, on the present comparator, selector, driver and pump. Earlier runs of the bench, on the earlier blocks, gave the figures that the datasheet of those runs holds.
+The datasheet's table holds the figures of the model bench in the CI run of commit dd98781, on the present comparator, selector, driver and pump. Earlier runs of the bench, on the earlier blocks, gave the figures that the datasheet of those runs holds.
 
-V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.903 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.62 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit 8f3825c.
+V_OC is the end of a straight line through 2.9 and 3.1 V, so it lies above the pump's own open-circuit level (3.903 V at slow_cold in the pump testbench). R_OUT is the slope at the regulated level, which is steeper than the 3.0 to 3.4 V chord of the pump testbench (11.62 kOhm at slow_cold). Both pump testbench figures come from the schematic in the CI run of commit dd98781.
 
-In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher, and with the cascoded sink in the CI run of commit 2f3c523 it was 1.31 mV higher, and in the CI run of commit 60aad33 1.07 mV lower. In the CI run of commit 8f3825c, with the selector's leaves on VREF and its mirror dummy, it was 2.82 mV higher (row model_agreement, model and extracted core).
+In the single agreement run at typical, both outputs regulated with single pump cycles about 55 ns apart. The model's step is instant at the falling edge, while the transistors' output rises over the 5 ns of CK1, and the transistors' droop was about 20 % faster. Most of that was the earlier load sink, which drew 24.5 uA when set to 20 uA while the model drains exactly 20 uA. The model's valleys sat about 7 mV higher than those of the transistors and its mean 3.6 mV higher. In the CI run of commit c14ef5b the mean was 3.87 mV higher, and with the cascoded sink in the CI run of commit 2f3c523 it was 1.31 mV higher, and in the CI run of commit 60aad33 1.07 mV lower. In the CI run of commit 8f3825c, with the selector's leaves on VREF and its mirror dummy, it was 2.82 mV higher, and in the CI run of commit dd98781, with the comparator's switches in wells on their inputs and its wider pair, 0.21 mV lower (row model_agreement, model and extracted core).
 
 The single runs took 59 to 62 s of CPU time at slow_cold and fast_hot and 206 s at typical (user time of ``signoff sim``). Of the typical run, the regulation deck took 145 s and the pump, capacitance, comparator and divider decks 23, 2, 31 and 1 s (spans of their files in the run folder).
 
 The comparator's offset and the divider's code-8 threshold also run ten fixed-seed samples at each corner, for the sigma rows and for the model's trim. The sample runs use benches/comparator_offset.sp, which is the comparator testbench's offset ramp (+-15 mV at 0.5 mV a cycle) without its two decision runs, and benches/divider_ratio.sp, which takes the ratios from an operating point. A comparator sample takes about 20 s of CPU time, against 36 s for the whole comparator testbench, and a divider sample about 1 s. The rows comparator_offset_each and divider_vth8_each judge every sample at every corner, so that spec/values.csv lists each sample by number. The same sample number draws the same mismatch at every corner.
 
-The sigma rows of the README's results table come from the CI run of commit 8f3825c. The comparator's sigma rose from 2.73 to 3.62 mV at typical with the double-tail latch in its compact layout, and the divider's code-8 sigma was 2.04 mV at the output before the selector moved to T0, 1.66 mV after it and 1.90 mV with the selector on VREF and its mirror switches, each on another draw. The same sample number draws the same mismatch at every corner, and a change of the devices or of their order draws other mismatch for every sample, so the samples of this run are not those of earlier runs.
+The sigma rows of the README's results table come from the CI run of commit dd98781. The comparator's sigma rose from 2.73 to 3.62 mV at typical with the double-tail latch in its compact layout and was 2.77 mV with its 24 um pair and the switches in wells on their inputs, and the divider's code-8 sigma was 2.04 mV at the output before the selector moved to T0, 1.66 mV after it and 1.90 mV with the selector on VREF and its mirror switches, each on another draw. The same sample number draws the same mismatch at every corner, and a change of the devices or of their order draws other mismatch for every sample, so the samples of this run are not those of earlier runs.
 
 Controller testbench and reset test
 -----------------------------------
@@ -194,6 +194,8 @@ The whole bench took 52 to 69 s of wall time and 63 to 83 s of CPU time (user an
 
 Simulation cost
 ---------------
+
+The CI run of commit dd98781 (``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 22 minutes 41 seconds of wall time and 147.1 CPU minutes (8,783 s of user time and 46 s of system time), with the same testbenches and runs as the run of commit 8f3825c below. Its trim testbench's searches took 50 s, its checks 55 s, its untrimmed runs 50 s, its flip runs 55 s and its checks at 1.32 V 83 s each (spans of the files of each part in the run folders), against 116, 144, 109, 149 and 211 s a day earlier. The whole run thus took less than half the CPU time of the day before on the same testbenches, so this machine's speed moves by more than a factor of two between days, and one run within the 150 CPU minutes of this content's share does not show the budget held. ci_time stays in signoff/pending.
 
 The CI run of commit 8f3825c (``.ci/run`` on a fresh clone with an empty HOME, 8 cores, nothing else running) took 50 minutes 28 seconds of wall time and 343.1 CPU minutes (20,482 s of user time and 101 s of system time). The same script on commit ecdb057, which holds neither the trim testbench's flip run and second check nor the selector's mirror dummy, took 267.9 CPU minutes and 45 minutes 43 seconds on the same machine on the same day. That commit was recorded at 164.6 CPU minutes earlier, so the machine ran about 1.6 times slower on that day, and the figures of the paragraphs below compare only within one day. In the run of commit 8f3825c the trim testbench's ten flip runs took 24.8 minutes of spans (149 s each) and its ten checks at 1.32 V 35.2 (211 s each), while its searches took 116 s, its checks 144 s and its untrimmed runs 109 s each, against 94, 116 and 95 s in the run of commit ecdb057. The rest of the macro's testbenches moved within the spread of the spans. A regulation testbench at typical run alone took 180 s of CPU time on commit ecdb057 and 188 s on the present circuits, which extract 16 more MOS in the selector. ci_time stays in signoff/pending. The paragraphs below describe the earlier runs.
 

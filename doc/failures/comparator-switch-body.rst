@@ -118,18 +118,23 @@ Result
 
 Runs of single testbenches on the extracted core of the kept comparator
 (``signoff sim signoff/chargepump.toml BENCH --corner CORNER``, ten samples
-where the row has them):
+where the row has them; the post-trim error at typical and fast_hot from the
+trim testbench's runs at those corners):
 
 ========================================== ===================== =====================
 Figure                                     CI run of 8f3825c     Kept comparator
 ========================================== ===================== =====================
 Post-trim valley error, ss, 1.32 V, -40 C  -56.9 to +16.2 mV     -28.8 to +13.5 mV
-Post-trim valley error, slow_cold          within -35.8 to +19.0 -28.5 to +21.0 mV
+Post-trim valley error, three corners      -35.8 to +19.0 mV     -28.5 to +21.0 mV
 Load step, slow_cold                       -36.4 mV              -26.0 mV
-Ripple at 1.32 V, slow_cold                not in that table     104.9 mV
+Ripple at 1.32 V, slow_cold                147.6 mV              104.9 mV
 Settling time, slow_cold                   1.247 us              1.167 us
+Valley change 1.08 to 1.32 V, slow_cold    -17.3 mV              -0.6 mV
 Comparator strap current at 40 uA          24.67 uA              28.19 uA
 ========================================== ===================== =====================
+
+The line figure comes from the CI run of commit dd98781, which gave the same
+figures as the single runs for every other row of the table.
 
 From 1.08 to 1.32 V at ss and -40 C each sample's worst loaded valley now
 moves by -3.1 to +4.4 mV, except sample 3, which moves by -19.2 mV (+4.2 to

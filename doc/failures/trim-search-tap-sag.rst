@@ -139,8 +139,8 @@ Untrimmed valley at 20 uA                  2.985 to 2.989 V      2.981 to 2.982 
 At ss, 1.32 V and -40 C sample 10 misses the post-trim row with the right
 code, -55.1, -48.7 and -56.9 mV in its three loaded skip cycles. From 1.08 to
 1.32 V at ss and -40 C every sample's loaded valleys fall by 12 to 21 mV, and
-that supply dependence has not been worked on. The row stands in
-signoff/pending.
+that supply dependence came from the comparator's sampling switches; see
+"Sampled gates fell behind TAP at slow, cold devices and 1.32 V".
 
 You can repeat the trim figures from the project's root::
 
