@@ -134,7 +134,11 @@ Comparator strap current at 40 uA          24.67 uA              28.19 uA
 ========================================== ===================== =====================
 
 The line figure comes from the CI run of commit dd98781, which gave the same
-figures as the single runs for every other row of the table.
+figures as the single runs for every other row of the table. With ten
+fixed-seed samples and the untrimmed code at slow_cold (``--samples 10 --at
+iload=4e-05``, for the ripple also ``--at vdd=1.32``), the ripple lay between
+101.9 and 105.1 mV and the load step between -27.2 and -25.0 mV; CI runs both
+on the nominal part only.
 
 From 1.08 to 1.32 V at ss and -40 C each sample's worst loaded valley now
 moves by -3.1 to +4.4 mV, except sample 3, which moves by -19.2 mV (+4.2 to
