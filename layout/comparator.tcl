@@ -169,25 +169,30 @@ foreach row $rows {
     # The outermost device of each body group ties its ring to a track, and a
     # change of body leaves the space between two wells.
     set edge [expr {[llength $axis] ? -$total / 2.0 - $device_gap : -$device_gap / 2.0}]
-    set previous_bulk [bulk_of [lindex $halves end 0] [lindex $halves end 1] 0]
+    set bulks {}
+    foreach device $halves {
+        lappend bulks [bulk_of [lindex $device 0] [lindex $device 1] 0]
+    }
     if {[llength $axis]} {
         set previous_bulk [bulk_of [lindex $axis 0 0] [lindex $axis 0 1] 0]
-    } elseif {$previous_bulk ne [swap $previous_bulk]} {
-        error "the two halves of a row without axis devices would share a well on different nets"
+    } else {
+        set previous_bulk [lindex $bulks end]
+        if {$previous_bulk ne [swap $previous_bulk]} {
+            error "the two halves of a row without axis devices would share a well on different nets"
+        }
     }
     set index [llength $halves]
     foreach device [lreverse $halves] {
         incr index -1
         lassign $device name type w l left gate right side
-        set bulk [bulk_of $name $type 0]
+        set bulk [lindex $bulks $index]
         if {$bulk ne $previous_bulk} {
             set edge [expr {$edge + $device_gap - $well_gap}]
         }
         set previous_bulk $bulk
         set half_width [lindex [device_cell $type $w $l] 1]
         set x [expr {$edge - $half_width}]
-        set outer_device [lindex $halves [expr {$index - 1}]]
-        set end [expr {$index == 0 || [bulk_of [lindex $outer_device 0] [lindex $outer_device 1] 0] ne $bulk}]
+        set end [expr {$index == 0 || [lindex $bulks [expr {$index - 1}]] ne $bulk}]
         lappend placed [list $device $x $row_number 0 L $left $gate $right $end]
         lappend placed [list $device [expr {-$x}] $row_number 1 R [swap $left] [swap $gate] [swap $right] $end]
         set edge [expr {$x - $half_width - $device_gap}]
